@@ -1,0 +1,18 @@
+lecbio input-referred noise
+
+.include benches/fixture.sp
+
+* signal on the INP electrode alone, INN electrode grounded
+Vp ep 0 dc 0 ac 1
+Vn en 0 dc 0
+
+.control
+set noaskquit
+
+* high mode, 1 to 150 Hz
+noise v(out) vp dec 50 1 150
+setplot noise2
+let noise_uvrms = inoise_total * 1e6
+echo "noise_uvrms = $&noise_uvrms"
+.endc
+.end

@@ -1,0 +1,22 @@
+lecbio supply power
+
+.include benches/fixture.sp
+
+* electrodes at rest, high mode
+Vp ep 0 dc 0
+Vn en 0 dc 0
+
+.control
+set noaskquit
+option method=gear reltol=1e-4
+
+* idle current from a transient, not from the operating point
+tran 10u 20m
+let vsup = @vdd[dc]
+meas tran supply_current avg i(vdd) from=10m to=20m
+
+* the IREF source is returned to VDD, so i(vdd) already carries it
+let power_uw = -supply_current * vsup * 1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

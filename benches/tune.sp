@@ -1,0 +1,36 @@
+lecbio high-pass tuning range
+
+.include benches/fixture.sp
+
+Vp ep 0 dc 0 ac 0.5
+Vn en 0 dc 0 ac 0.5 180
+
+.control
+set noaskquit
+let vsup = @vdd[dc]
+set supply = "$&vsup"
+
+* VCTRL at VSS, the default and the low end of its range
+alter @vctrl[dc] = 0
+ac dec 20 10u 10
+let gain = db(v(out)/(v(ep)-v(en)))
+meas ac gain_a max gain
+let edge = gain_a - 3
+meas ac fhp_a_hz when gain=$&edge rise=1
+set corner_a = "$&fhp_a_hz"
+
+* VCTRL at VDD, the high end
+alter @vctrl[dc] = $supply
+ac dec 20 10u 10
+let gain = db(v(out)/(v(ep)-v(en)))
+meas ac gain_b max gain
+let edge = gain_b - 3
+meas ac fhp_b_hz when gain=$&edge rise=1
+
+let fhp_ratio = $corner_a/fhp_b_hz
+if fhp_ratio < 1
+  let fhp_ratio = 1/fhp_ratio
+end
+echo "fhp_ratio = $&fhp_ratio"
+.endc
+.end

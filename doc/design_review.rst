@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand and ran no simulation. A second review of the plan added the cases R1 to R3. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 2.5 uS of transconductance into 20 pF and a noise gain near 108, the upper corner sits at 36 Hz and 180 Hz at tt, and falls below 30 Hz and 150 Hz at ss, wcs capacitors and 70 C.
+     - Blocks fh_low and fh_high.
+     - 120 nA per input device, and C_Lx sized to put the typical corner at 43 Hz and 215 Hz, the centre that fits both windows over a spread of 0.79 to 1.23.
+     - Rows fh_low and fh_high at every corner, at 0 and 70 C and at 1.08 and 1.32 V.
+   * - 2
+     - The LV NMOS Early voltage of 8 to 18 V leaves plain output legs at 46 to 52 dB, and a strong-inversion cascode does not fit under the 0.30 V output level.
+     - Blocks the gain rows and function_tt.
+     - Weak-inversion cascodes on both output legs, with VREF raised by case 3.
+     - Rows gain_low, gain_high and function_tt; the ota_pre open-loop gain run at each corner's output level.
+   * - 3
+     - A ground-referenced VREF follows the NMOS threshold, leaving the tail 0.06 V at ss and 0 C (CMRR 48 to 54 dB) and the output in the NMOS knee at ff and 70 C.
+     - Blocks cmrr at slow_cold, risks gain at fast_hot.
+     - VREF from a replica of the input device and tail, and the pseudo-resistor gate bias from a replica referred to VREF.
+     - Row cmrr with 30 samples at each corner; the tail VSD run at each corner.
+   * - 4
+     - CMRR equals the summing-node capacitance over the imbalance of the two high-impedance nodes, so 20 fF of routing imbalance gives 61 dB, and 59 dB with the OTA term.
+     - Risks cmrr on the extracted core.
+     - Budget of 4 fF imbalance for 75 dB, and the two nodes routed as mirror images over identical shields.
+     - Row cmrr, and the project's row on the extracted core (R3).
+   * - 5
+     - An LV PMOS second-stage input tunnels about 1 pA into the node that only PR2 holds, moving OUT by 0.3 V and the stage-2 high-pass near 1 Hz. A PR2 well on a floating middle node leaks on silicon where no bench sees it.
+     - Blocks fhp with an LV PMOS pair.
+     - LV NMOS input pair of small gate area, PR2 near 1 TOhm, every pseudo-resistor well on a driven node.
+     - Row fhp on the whole front end; out_vcm_mv printed by the tran bench at each corner.
+   * - 6
+     - A model with 1/beta = C_in/C_f and nominal capacitors misses the transistors' upper corner by 6 to 20 %.
+     - Blocks model_fh_low and model_fh_high.
+     - Model parameters from block simulations at the same corner, including the input capacitance, the C_f loading and the corner's capacitor values.
+     - Rows model_fh_low and model_fh_high (the model is not built yet).
+   * - 7
+     - With a plain gate bias the high-pass falls to 0.6 to 1.5 mHz at slow_cold, below a sweep that starts at 1 mHz. PSP's own 1e-15 S shunt floors each pair at 2 POhm, and ngspice's gmin does not reach it.
+     - Risks fhp at slow_cold.
+     - Sweep from 10 uHz, tracking gate bias, and a block bench showing the pseudo-resistance below 0.2 POhm at every corner.
+     - Row fhp at every corner and condition; fhp_lowgmin_hz printed by the ac bench; the pseudo-resistor block run.
+   * - 8
+     - Thermal and flicker noise of the input pair already give 3.1 uVrms at tt, and the pseudo-resistors and temperature take fast_hot to 3.6 uVrms.
+     - Costs noise_stretch.
+     - 120 nA per side, input devices of about 1000 um by 1.5 um, pseudo-resistor noise counted in the budget.
+     - Rows noise and noise_stretch at every corner and condition.
+   * - 9
+     - Once VREF follows VDD, a non-inverting C_f returned to VREF couples supply ripple into that input, and OUT shows about four times the ripple.
+     - Costs supply rejection, which has no row.
+     - The non-inverting C_f returns to VSS, and only its pseudo-resistor goes to VREF.
+     - psrr_db printed by the ac bench at every corner.
+   * - R1
+     - The pseudo-resistor conducts like two diodes, so a full-scale signal at OUT pulls its mean down by up to 0.34 V and clips the troughs. The small-signal rows cannot see it.
+     - Costs output range at full scale.
+     - See the second-stage block run.
+     - The stage-2 full-scale block bench.
+   * - R2
+     - After power-up the input nodes carry 21.6 pF and charge through a pseudo-resistor that saturates near UT/R, taking thousands of seconds. An electrode step holds the preamp output at its rail for about half an hour. Every bench starts from the operating point.
+     - Blocks use after power-up and electrode attach.
+     - Not built yet, listed as pending.
+     - Pending.
+   * - R3
+     - The cmrr row is judged on schematics, so a 40 fF imbalance in the drawn routing (55 dB) would pass unseen.
+     - Risks cmrr on silicon.
+     - A project row running the cmrr bench with mismatch samples and the 60 dB limit on the extracted core, once the core is drawn.
+     - Pending with the drawn core.

@@ -1,0 +1,21 @@
+* Front end
+.subckt lecbio_frontend VDD VSS INP INN OUT MODE VCTRL IREF
+
+* bias and pseudo-resistor gates
+Xbias VDD VSS IREF MODE VREF VCM IPR IB2 MODE_BUF MODE_INV VTAIL VCASN VCASP lecbio_bias
+Xprbias VDD VSS VCTRL VREF VCM IPR VG1 VG2 lecbio_prbias
+
+* preamp, its feedback returned on its own output
+Xcore VDD VSS INP INN VPRE VPRE VREF VG1 MODE_BUF MODE_INV VTAIL VCASN VCASP lecbio_preamp_core
+
+* preamp load C_Lx
+* 2 pF with the 16 pF of stage 2 puts the upper corner at the geometric centre of each window
+XCL VPRE VSS cap_cmim w=36.5u l=36.5u
+
+* second stage
+Xstage2 VDD VSS VPRE OUT OUT VCM VG2 IB2 lecbio_stage2
+
+* wire loads
+XWpre VPRE VSS cparasitic c=50f
+XWout OUT VSS cparasitic c=50f
+.ends lecbio_frontend

@@ -1,0 +1,3 @@
+# Design failures
+
+Each entry gives what failed, the run that showed it, its cause and the fix.
