@@ -8,11 +8,14 @@ Vn en 0 dc 0 ac 0.5 180
 
 .control
 set noaskquit
+set core = xdut.xcore
+set stage2 = xdut.xstage2
 let vsup = @vdd[dc]
 set supply = "$&vsup"
 
 * low mode
 alter @vmode[dc] = 0
+.include benches/settle.ctl
 ac dec 20 10u 10k
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac gain_low_db max gain
@@ -23,6 +26,7 @@ meas ac fh_low_hz when gain=$low_edge fall=last
 
 * high mode
 alter @vmode[dc] = $supply
+.include benches/settle.ctl
 ac dec 20 10u 10k
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac gain_high_db max gain
@@ -46,6 +50,7 @@ alter @vp[acmag] = 0.5
 alter @vn[acmag] = 0.5
 alter @vmode[dc] = 0
 option gmin = 1e-19
+.include benches/settle.ctl
 ac dec 20 10u 1
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac fhp_lowgmin_hz when gain=$low_edge rise=1

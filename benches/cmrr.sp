@@ -9,6 +9,11 @@ Vn en 0 dc 0 ac 0.5 180
 .control
 set noaskquit
 
+* operating point at rest
+set core = xdut.xcore
+set stage2 = xdut.xstage2
+.include benches/settle.ctl
+
 * differential gain
 ac lin 1 50 50
 let diff_gain = mag(v(out)/(v(ep)-v(en)))

@@ -33,9 +33,12 @@ Iout 0 out_fb dc 0 ac 0
 
 .control
 set noaskquit
+set core = xcore
+set stage2 = xstage2
 let vsup = @vdd[dc]
 
 * preamp loop, low mode
+.include benches/settle.ctl
 alter @vpre[acmag] = 1
 ac dec 20 1 1meg
 let tv = -v(vpre)/v(pre_fb)
@@ -56,6 +59,7 @@ alter @ipre[acmag] = 0
 
 * preamp loop, high mode
 alter @vmode[dc] = $&vsup
+.include benches/settle.ctl
 alter @vpre[acmag] = 1
 ac dec 20 1 1meg
 let tv = -v(vpre)/v(pre_fb)

@@ -8,8 +8,11 @@ Vn en 0 dc 0
 
 .control
 set noaskquit
+set core = xdut.xcore
+set stage2 = xdut.xstage2
 
 * high mode, 1 to 150 Hz
+.include benches/settle.ctl
 noise v(out) vp dec 50 1 150
 setplot noise2
 let noise_uvrms = inoise_total * 1e6

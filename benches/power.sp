@@ -8,7 +8,11 @@ Vn en 0 dc 0
 
 .control
 set noaskquit
+set core = xdut.xcore
+set stage2 = xdut.xstage2
 option method=gear reltol=1e-4
+
+.include benches/settle.ctl
 
 * idle current from a transient, not from the operating point
 tran 10u 20m

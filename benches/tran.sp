@@ -11,7 +11,11 @@ Vn en cm dc 0.3 sin(0.3 0.25m 10 0 0 180)
 
 .control
 set noaskquit
+set core = xdut.xcore
+set stage2 = xdut.xstage2
 option method=gear reltol=1e-4
+
+.include benches/settle.ctl
 
 * high mode, three periods of the 10 Hz signal
 tran 20u 0.3 0 50u

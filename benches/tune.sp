@@ -7,11 +7,14 @@ Vn en 0 dc 0 ac 0.5 180
 
 .control
 set noaskquit
+set core = xdut.xcore
+set stage2 = xdut.xstage2
 let vsup = @vdd[dc]
 set supply = "$&vsup"
 
 * VCTRL at VSS, the default and the low end of its range
 alter @vctrl[dc] = 0
+.include benches/settle.ctl
 ac dec 20 10u 10
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac gain_a max gain
@@ -21,6 +24,7 @@ set corner_a = "$&fhp_a_hz"
 
 * VCTRL at VDD, the high end
 alter @vctrl[dc] = $supply
+.include benches/settle.ctl
 ac dec 20 10u 10
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac gain_b max gain

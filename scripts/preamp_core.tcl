@@ -54,8 +54,22 @@ set template {* Preamp core
 XCfn FB NM cap_cmim w=@UNIT_W@ l=@UNIT_L@
 XCfp VSS NP cap_cmim w=@UNIT_W@ l=@UNIT_L@
 
-* pseudo-resistors, wells on VREF
-XRn NM FB VG VREF lecbio_pseudores
+* inverting feedback pair
+* The output-side device takes its well from FB and its gate from FB less (VREF - VG), so the two
+* devices keep the same bias across the output swing. With both on VG and VREF the pair conducts
+* far more on one side, and a full-scale signal pulls the output mean down by about 60 mV.
+XRnA NM VG MIDN VREF sg13_hv_pmos w=0.3u l=10u ng=1
+XRnB FB GFB MIDN FB sg13_hv_pmos w=0.3u l=10u ng=1
+
+* level shift, VREF - VG copied below FB
+* The replicas have the W/L of the gate-bias replica in lecbio_prbias, so they run near its 1 pA.
+* One finger each, because the gate resistance of many fingers beside a pA node stalls the operating point.
+XLA SHIFT VG VREF VREF sg13_hv_pmos w=45.6u l=4u ng=1
+XLN1 SHIFT SHIFT VSS VSS sg13_hv_nmos w=4u l=2u
+XLN2 GFB SHIFT VSS VSS sg13_hv_nmos w=4u l=2u
+XLB GFB GFB FB FB sg13_hv_pmos w=45.6u l=4u ng=1
+
+* non-inverting pseudo-resistor, wells on VREF
 XRp NP VREF VG VREF lecbio_pseudores
 
 * amplifier
@@ -66,6 +80,8 @@ Xota VDD VSS NP NM OUT @OTA_PORTS@ lecbio_ota_pre
 XWn NM VSS cparasitic c=40f
 XWp NP VSS cparasitic c=40f
 XWo OUT VSS cparasitic c=60f
+XWg GFB VSS cparasitic c=2f
+XWm MIDN VREF cparasitic c=0.5f
 .ends lecbio_preamp_core
 }
 

@@ -7,8 +7,10 @@ XMT TAIL VTAIL VDD VDD sg13_lv_pmos w=8u l=16u m=12
 
 * input pair
 * 1500 um2 each for flicker, 120 nA puts it in deep weak inversion
-XM1 DP PLUS TAIL TAIL sg13_hv_pmos w=1000u l=1.5u ng=40
-XM2 DM MINUS TAIL TAIL sg13_hv_pmos w=1000u l=1.5u ng=40
+* Four fingers only, because the model's gate resistance sits beside the TOhm input nodes, and with
+* 40 fingers its conductance cancels in double precision and the operating point often fails.
+XM1 DP PLUS TAIL TAIL sg13_hv_pmos w=1000u l=1.5u ng=4
+XM2 DM MINUS TAIL TAIL sg13_hv_pmos w=1000u l=1.5u ng=4
 
 * input side diodes
 * Units of 24 nA at L = 150 um. Mirror flicker falls as 1/L^2, and this

@@ -1,0 +1,22 @@
+* Operating point at rest
+* A corner or mismatch sample can send gmin stepping off into ngspice's transient fallback, which
+* leaves the pseudo-resistor nodes near 0 V. The point is then taken again with another stepping
+* factor, and a run that never comes to rest stops with an error, so it prints no figure and fails.
+* The deck sets core and stage2 to the paths of its two amplifier blocks.
+set settled = 0
+foreach factor 3 10 2 5 7
+  if $settled eq 0
+    option gminfactor = $factor
+    op
+    let input_level = v({$core}.nm)
+    let input_offset = abs(v({$core}.nm) - v({$core}.np))
+    let stage2_offset = abs(v({$stage2}.inv) - v({$stage2}.ninp))
+    if input_level > 0.2 and input_offset < 0.02 and stage2_offset < 0.02
+      set settled = 1
+    end
+  end
+end
+if $settled eq 0
+  echo "Error: no operating point at rest"
+  quit 1
+end

@@ -1,3 +1,39 @@
 # Design failures
 
-Each entry gives what failed, the run that showed it, its cause and the fix.
+Each entry gives what failed, the run that showed it, its cause and the fix. Every run named here is a schematic simulation.
+
+## Bias sinks ran 17 % high
+The tail of ota_pre came out at 283 nA instead of 240 nA in `benches/blocks/ota_pre_op.sp` at tt. The LV NMOS mirrors of the bias block have an Early voltage near 5 V, and their outputs sit far from the diode's drain voltage. Cascoding them from VCASN would have made a zero-current state, which is a self-biased loop. The IREF mirror is now thick-oxide NMOS, whose Early voltage is near 60 V, with no cascodes.
+
+## Mirror flicker noise
+The first ota_pre gave 5.3 uVrms from 1 to 150 Hz in `benches/blocks/ota_pre_noise.sp` at tt, with mirror units of 0.5 um by 50 um. Flicker falls as 1/L squared, but the diode-node poles fall as L squared. The NMOS units are now 0.9 um by 150 um and the PMOS units 1 um by 90 um, which gives 3.1 uVrms with every mirror pole at 23 kHz or more.
+
+## Leaking mode switch doubled the hot noise
+ota_pre gave 4.4 uVrms at fast_hot in `benches/blocks/ota_pre_noise.sp`. The thin-oxide pull-down on the switched NMOS gate line leaked when idle, and its shot noise exceeded the input pair's. The small tail bias diode added flicker. The idle pull-down and pull-up are now thick oxide and the tail units 8 um by 16 um, which gives 3.5 uVrms.
+
+## Follower level shift in the gate bias
+A PMOS follower from the replica drain to VG1 could not hold the pseudo-resistance at every corner in `benches/blocks/pseudores_r_vctrl.sp`, because the required shift and the follower's VSG move in opposite directions between ss and ff. The replica current is now mirrored back onto VG1 against a reference current, so VG1 is the only high-impedance node of the loop.
+
+## Gate bias replica out of saturation at slow_cold
+With a 0.5 um by 10 um sense diode, D1 sat at 0.37 V with VREF at 0.42 V, and with VCTRL at VDD the pair fell to 0.07 TOhm in `benches/blocks/pseudores_r_vctrl.sp` at slow_cold. The sense diode is now 4 um by 2 um.
+
+## Gate bias loop railed at fast_hot
+The wide sense diode's zero-bias current of about 3 pA exceeded the 1 pA replica current, so the mirror gained about three times and VG1 railed at VDD (42 TOhm) in `benches/blocks/pseudores_r_vctrl.sp` at fast_hot. An identical diode in the reference path now runs at the same current, so the same gain cancels.
+
+## Replica junction leakage at fast_hot
+The drain-junction leakage of the 152-finger preamp replica was about equal to its channel current, so fast_hot read 34 TOhm against 16 TOhm at tt in `benches/blocks/pseudores_r_vctrl.sp`. A dummy replica held off now leaks into the reference path, which brought fast_hot to 10.8 TOhm.
+
+## Full-scale output pulled its mean down
+With a plain lecbio_pseudores across C_f2, a 100 mV peak input at 10 Hz moved OUT's mean by -291 mV at tt, clipped the troughs at VSS and gave 9.2 % distortion in `benches/blocks/stage2_large.sp`. The pair conducts far more above VCM than below. The output-side device of the stage-2 feedback pair now takes its well from OUT and its gate from OUT less (VCM - VG2) through a replica level shift, which keeps the pair symmetric. The mean now moves by at most 7.9 mV.
+
+## Gate current of the stage-2 input pair
+A 1 um2 LV NMOS input device drew 0.44 pA at tt and 5.6 pA at fast_hot with its gate at VCM, and at fast_hot both inputs moved by 42 mV through the pseudo-resistors, in `benches/blocks/stage2_ac.sp`. The pair is now 0.5 um by 1 um, and a matching pseudo-resistor and 4 pF on the non-inverting input carry the same current, so the two drops cancel at OUT.
+
+## NMOS mirror copies in the Miller OTA ran 20 % high
+The output stage current was 20 % above its design value in `benches/blocks/miller_ol.sp`, because the NMOS diode rests at 0.15 V while its copies sit at 0.4 to 0.6 V. The output stage was trimmed to six units.
+
+## No operating point on the TOhm nodes
+The whole front end fell back to a transient operating point in `benches/ac.sp` at every corner, which left both preamp input nodes near 0 V. Two causes were found by cutting the circuit down at tt, 0 C, 1.08 V. First, the kit's cap_cmim puts a 55 mOhm resistor on its top-plate pin, and 18 S beside a node whose total conductance is below 1e-13 S cancels in double precision, so the node voltage jitters by tens of millivolts between Newton steps. Second, the default gmin of 1e-12 S acts across the PSP junctions and swamps the pseudo-resistors. Every cap_cmim now has its top plate on the low-impedance side and its bottom plate on the high-impedance node, and the simulations run with gmin at 1e-16 S. The bottom-plate parasitic, under 1 % of a unit, is equal on the two preamp input nodes. The ac bench shows that the high-pass corner does not move when gmin is lowered to 1e-19 S.
+
+## Upper corner low when hot
+With 8 pF of C_Lx the upper corner read 140 Hz in high mode and 28.5 Hz in low mode at tt and 70 C in `benches/ac.sp`, below the specification's 150 Hz and 30 Hz. The transconductance of the weak-inversion input pair falls as temperature rises, and 8 pF had been sized for the plan's 3 uS where the OTA gives 2.87 uS. C_Lx is now 2 pF, which puts the spread over corners and temperatures near the geometric centre of each window.
