@@ -45,27 +45,34 @@ signoff:
 
 # block runs recorded in doc/runs/results, outside CI
 CORNERS := tt slow_cold fast_hot
+space := $(empty) $(empty)
 CONDITIONS := --at temp=0,70 --at vdd=1.08,1.32
-RUNS := ota_pre:input_device_gate ota_pre:ota_pre_op:all ota_pre:ota_pre_ol:all ota_pre:ota_pre_noise \
+RUNS := ota_pre:input_device ota_pre:ota_pre_op:all ota_pre:ota_pre_ol:all ota_pre:ota_pre_noise \
 	pseudores:pseudores_r_vctrl:all pseudores:pseudores_gmin pseudores:pseudores_offset \
 	pseudores:pseudores_leak pseudores:prbias_settle \
 	stage2:miller_ol stage2:stage2_ac:all stage2:stage2_loop:all stage2:stage2_large stage2:stage2_swing
 
 runs:
 	@mkdir -p doc/runs/results
-	@for run in $(RUNS); do \
+	@status=0; \
+	for run in $(RUNS); do \
 	    config=$$(echo $$run | cut -d: -f1); bench=$$(echo $$run | cut -d: -f2); \
-	    extra=""; case $$run in *:all) extra="$(CONDITIONS)" ;; esac; \
+	    settings="_"; case $$run in *:all) settings="_ $(subst $(space),_,$(CONDITIONS))" ;; esac; \
 	    out=doc/runs/results/$$bench.txt; \
 	    echo "== $$bench"; \
 	    echo "Written by make runs from benches/blocks/$$config.toml; schematic." > $$out.tmp; \
 	    for corner in $(CORNERS); do \
-	        echo "\$$ signoff sim benches/blocks/$$config.toml $$bench --corner $$corner $$extra" >> $$out.tmp; \
-	        $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $$corner $$extra >> $$out.tmp 2>&1 || \
-	            echo "run failed at $$corner" >> $$out.tmp; \
+	        for setting in $$settings; do \
+	            extra=$$(echo $$setting | tr _ ' '); \
+	            echo "\$$ signoff sim benches/blocks/$$config.toml $$bench --corner $$corner $$extra" >> $$out.tmp; \
+	            if ! $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $$corner $$extra >> $$out.tmp 2>&1; then \
+	                echo "run failed at $$corner"; echo "run failed at $$corner" >> $$out.tmp; status=1; \
+	            fi; \
+	        done; \
 	    done; \
 	    mv $$out.tmp $$out; \
-	done
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

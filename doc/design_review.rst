@@ -58,17 +58,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - The non-inverting C_f returns to VSS, and only its pseudo-resistor goes to VREF.
      - psrr_db printed by the ac bench at every corner.
    * - R1
-     - The pseudo-resistor conducts like two diodes, so a full-scale signal at OUT pulls its mean down by up to 0.34 V and clips the troughs. The small-signal rows cannot see it.
+     - The pseudo-resistor conducts like two diodes, so a full-scale signal pulls the output mean down and clips the troughs. The small-signal rows cannot see it. On the first cut a 1 mV peak signal moved the stage-2 output mean by -291 mV (stage-2 block bench) and, through the preamp pair, OUT's mean by +177 mV at tt.
      - Costs output range at full scale.
-     - See the second-stage block run.
-     - The stage-2 full-scale block bench.
+     - In both feedback pairs the output-side device takes its well from the amplifier output and its gate from the output less the input-side device's VSG, through a replica level shift. Met at tt and slow_cold. Still open when hot, where the preamp mean moves by 44 to 51 mV.
+     - The project's row fullscale_mean on the whole front end, pending at fast_hot; the stage-2 full-scale block bench.
    * - R2
      - After power-up the input nodes carry 21.6 pF and charge through a pseudo-resistor that saturates near UT/R, taking thousands of seconds. An electrode step holds the preamp output at its rail for about half an hour. Every bench starts from the operating point.
      - Blocks use after power-up and electrode attach.
-     - Not built yet, listed as pending.
-     - Pending.
+     - Not built yet. A fast-settling path for both input nodes, active after power-up and overload, with off leakage low enough for the high-pass row, is listed as pending.
+     - Supply-ramp and electrode-step transient rows, to come with that path.
    * - R3
-     - The cmrr row is judged on schematics, so a 40 fF imbalance in the drawn routing (55 dB) would pass unseen.
+     - The cmrr row is judged on schematics, so a 40 fF imbalance in the drawn routing (55 dB by CMRR = Sigma/dC) would pass unseen.
      - Risks cmrr on silicon.
-     - A project row running the cmrr bench with mismatch samples and the 60 dB limit on the extracted core, once the core is drawn.
-     - Pending with the drawn core.
+     - Not built yet. A project row runs the cmrr bench with 30 mismatch samples and the specification's 60 dB on the extracted lecbio_preamp_core, once the core is drawn. It is listed as pending.
+     - The project's extracted cmrr row.

@@ -37,3 +37,6 @@ The whole front end fell back to a transient operating point in `benches/ac.sp` 
 
 ## Upper corner low when hot
 With 8 pF of C_Lx the upper corner read 140 Hz in high mode and 28.5 Hz in low mode at tt and 70 C in `benches/ac.sp`, below the specification's 150 Hz and 30 Hz. The transconductance of the weak-inversion input pair falls as temperature rises, and 8 pF had been sized for the plan's 3 uS where the OTA gives 2.87 uS. C_Lx is now 2 pF, which puts the spread over corners and temperatures near the geometric centre of each window.
+
+## Full-scale output mean moves when hot
+A 1 mV peak electrode signal at 10 Hz moved the preamp mean by -58 mV and OUT's mean by +177 mV after 12 s in `benches/fullscale.sp` at tt, because the preamp's feedback pair rectifies the preamp swing just as the stage-2 pair did. The first attempt gave the output-side device of the preamp pair its well on FB and its gate on FB less (VREF - VG) through a replica level shift, as in stage 2. That brought tt to 3.7 mV and slow_cold to -3.7 mV, but fast_hot still reads 68.5 mV and tt at 70 C 117 mV, with the preamp mean 44 to 51 mV low. The second attempt raised the level-shift current ten times (100 um by 0.5 um replicas) and moved the tt, 70 C figure by 3 mV only, so the level shift is not what fails when hot. The junctions of the pair's inner node, which conduct more when forward biased than when reverse biased, are the likely cause. The change of the second attempt was taken back, and the row stays pending.
