@@ -68,6 +68,10 @@ runs:
 	            if ! $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $$corner $$extra >> $$out.tmp 2>&1; then \
 	                echo "run failed at $$corner"; echo "run failed at $$corner" >> $$out.tmp; status=1; \
 	            fi; \
+	            for log in build/signoff/$$config.sim.$$bench/spec/$$bench/*/run.log; do \
+	                echo "every figure of $$(basename $$(dirname $$log)):" >> $$out.tmp; \
+	                grep -E '^[A-Za-z][A-Za-z0-9_]* *= *[-+0-9.eE]+' $$log >> $$out.tmp || true; \
+	            done; \
 	        done; \
 	    done; \
 	    mv $$out.tmp $$out; \

@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R1
      - The pseudo-resistor conducts like two diodes, so a full-scale signal pulls the output mean down and clips the troughs. The small-signal rows cannot see it. On the first cut a 1 mV peak signal moved the stage-2 output mean by -291 mV (stage-2 block bench) and, through the preamp pair, OUT's mean by +177 mV at tt.
      - Costs output range at full scale.
-     - In both feedback pairs the output-side device takes its well from the amplifier output and its gate from the output less the input-side device's VSG, through a replica level shift. Met at tt and slow_cold. Still open when hot, where the preamp mean moves by 44 to 51 mV.
+     - In both feedback pairs the output-side device takes its well from the amplifier output and its gate from the output less the input-side device's VSG, through a replica level shift. Met at tt and slow_cold. Still open when hot, where the preamp mean moves by 44 to 51 mV, after three attempts recorded in the failures log.
      - The project's row fullscale_mean on the whole front end, pending at fast_hot; the stage-2 full-scale block bench.
    * - R2
      - After power-up the input nodes carry 21.6 pF and charge through a pseudo-resistor that saturates near UT/R, taking thousands of seconds. An electrode step holds the preamp output at its rail for about half an hour. Every bench starts from the operating point.

@@ -39,4 +39,6 @@ The whole front end fell back to a transient operating point in `benches/ac.sp` 
 With 8 pF of C_Lx the upper corner read 140 Hz in high mode and 28.5 Hz in low mode at tt and 70 C in `benches/ac.sp`, below the specification's 150 Hz and 30 Hz. The transconductance of the weak-inversion input pair falls as temperature rises, and 8 pF had been sized for the plan's 3 uS where the OTA gives 2.87 uS. C_Lx is now 2 pF, which puts the spread over corners and temperatures near the geometric centre of each window.
 
 ## Full-scale output mean moves when hot
-A 1 mV peak electrode signal at 10 Hz moved the preamp mean by -58 mV and OUT's mean by +177 mV after 12 s in `benches/fullscale.sp` at tt, because the preamp's feedback pair rectifies the preamp swing just as the stage-2 pair did. The first attempt gave the output-side device of the preamp pair its well on FB and its gate on FB less (VREF - VG) through a replica level shift, as in stage 2. That brought tt to 3.7 mV and slow_cold to -3.7 mV, but fast_hot still reads 68.5 mV and tt at 70 C 117 mV, with the preamp mean 44 to 51 mV low. The second attempt raised the level-shift current ten times (100 um by 0.5 um replicas) and moved the tt, 70 C figure by 3 mV only, so the level shift is not what fails when hot. The junctions of the pair's inner node, which conduct more when forward biased than when reverse biased, are the likely cause. The change of the second attempt was taken back, and the row stays pending.
+A 1 mV peak electrode signal at 10 Hz moved the preamp mean by -58 mV and OUT's mean by +177 mV after 12 s in `benches/fullscale.sp` at tt, because the preamp's feedback pair rectifies the preamp swing just as the stage-2 pair did. The first attempt gave the output-side device of the preamp pair its well on FB and its gate on FB less (VREF - VG) through a replica level shift, as in stage 2. That brought tt to 3.7 mV and slow_cold to -3.7 mV, but fast_hot still reads 68.5 mV and tt at 70 C 117 mV, with the preamp mean 44 to 51 mV low. The second attempt raised the level-shift current ten times (100 um by 0.5 um replicas) and moved the tt, 70 C figure by 3 mV only. A probe of the operating point at tt and 70 C then showed why. VREF - VG is -77 mV when hot, since the gate bias sits above VREF to keep the pairs at 12 TOhm, while the level shift gave FB - GFB = +20 mV. At a negative VSG the replica carries far less than its design current, and the NMOS mirror passes its own zero-bias current instead. Giving the pair's two devices negligible junction areas changed nothing, which rules out junction conduction. The change of the second attempt was taken back.
+
+The third attempt replaced the level shift with a bootstrap. GFB followed FB through a 1 pF cap_cmim and settled to VG through an idle lecbio_pseudores with its gate on VG. GFB then sat 5 to 8 mV from VG at every corner, and the full-scale row read -6.7 mV at tt, -26.5 mV at slow_cold and 21.7 mV at fast_hot, with 56 mV left at tt and 70 C. The idle pair, though, leaves GFB with almost no DC conductance, and no gmin stepping factor brought the operating point to rest in 19 of the 90 cmrr samples and at slow_cold, 0 C, 1.32 V in the ac, noise and loop benches. The bootstrap was taken back, so the first attempt stands and the row stays pending at fast_hot with 68.5 mV.

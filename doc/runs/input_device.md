@@ -1,14 +1,14 @@
 # Input device choice
 
-The preamp input nodes are held only by pseudo-resistors of 1.6 TOhm or more, so any gate current of the input pair flows through them and moves the node. You can see the two candidates side by side in benches/blocks/input_device_gate.sp. Each device is 1000 um by 1.5 um in 40 fingers, carries 120 nA with its well on its source, has its gate at VDD/2 and its drain at 0.3 V. The figures come from the schematic.
+The preamp input nodes are held only by pseudo-resistors of 1.6 TOhm or more, so any gate current of the input pair flows through them and moves the node. You can see the two candidates side by side in benches/blocks/input_device_gate.sp. In that bench each device is 1000 um by 1.5 um in 40 fingers, carries 120 nA with its well on its source, has its gate at VDD/2 and its drain at 0.3 V. The preamp input pair itself now has the same size in 4 fingers, and the bench was not changed with it, so these figures are for 40 fingers. The figures in this note come from the runs recorded in doc/runs/results, written by `make runs`, on the schematic, at tt, slow_cold and fast_hot.
 
 | Figure | sg13_lv_pmos | sg13_hv_pmos | Run |
 |---|---|---|---|
 | Gate current (pA) | 22.3 | 0 | input_device_gate.sp at tt |
-| Gate current (pA) | 65.8 | 0 | input_device_gate.sp at tt, 70 C |
+| Gate current (pA) | 7.96 | 0 | input_device_gate.sp at slow_cold |
 | Gate current (pA) | 465 | 0 | input_device_gate.sp at fast_hot |
 | Node shift through 1.6 TOhm (V) | 35.7 | 0 | input_device_gate.sp at tt |
 | Node shift through 1.6 TOhm (V) | 745 | 0 | input_device_gate.sp at fast_hot |
 | VSG at 120 nA (V) | 0.188 | 0.409 | input_device_gate.sp at tt |
 
-A single picoampere into 1.6 TOhm moves the node by 1.6 V, which is more than the supply. The thin-oxide device leaks 22 pA at tt and 465 pA at fast_hot, so it would drive the input node to a rail. The thick-oxide device has no gate current in the kit's model, which is why the input pair is sg13_hv_pmos. Note that the model's zero is not a measured silicon figure.
+The last run has no point at tt and 70 C, so the gate current there is not in it. A single picoampere into 1.6 TOhm moves the node by 1.6 V, which is more than the supply. The thin-oxide device leaks 22 pA at tt and 465 pA at fast_hot, so it would drive the input node to a rail. The thick-oxide device has no gate current in the kit's model, which is why the input pair is sg13_hv_pmos. Note that the model's zero is not a measured silicon figure.

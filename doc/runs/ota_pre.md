@@ -1,8 +1,8 @@
 # Preamp OTA and bias block runs
 
-The preamp OTA (lecbio_ota_pre) is a current-mirror OTA with an sg13_hv_pmos input pair of 1000 um by 1.5 um per side, 120 nA per side from a 240 nA PMOS tail. The NMOS mirrors and the PMOS mirror are long-channel units of 24 nA. Each output leg has five units, and MODE enables four of them through their gates, so the mirror ratio is 1 in high mode and 0.2 in low mode. Both output legs are cascoded by weak-inversion devices. The bias block (lecbio_bias) copies every current from IREF through a thick-oxide NMOS mirror and makes VREF from a diode-connected replica of the input device at 46 times its current density.
+The preamp OTA (lecbio_ota_pre) is a current-mirror OTA with an sg13_hv_pmos input pair of 1000 um by 1.5 um in 4 fingers per side, 120 nA per side from a 240 nA PMOS tail. The NMOS mirrors and the PMOS mirror are long-channel units of 24 nA. Each output leg has five units, and MODE enables four of them through their gates, so the mirror ratio is 1 in high mode and 0.2 in low mode. Both output legs are cascoded by weak-inversion devices. The bias block (lecbio_bias) copies every current from IREF through a thick-oxide NMOS mirror and makes VREF from a diode-connected replica of the input device at 46 times its current density.
 
-Every figure below comes from the schematic with estimated wire loads, run through `signoff sim benches/blocks/ota_pre.toml BENCH`. The conditions 0 C, 70 C, 1.08 V and 1.32 V were run on each of tt, slow_cold and fast_hot with `--at temp=0,70 --at vdd=1.08,1.32`.
+The figures in this note come from the runs recorded in doc/runs/results, written by `make runs`, on the schematic with estimated wire loads. Each run is `signoff sim benches/blocks/ota_pre.toml BENCH --corner CORNER` at tt, slow_cold and fast_hot. The operating-point and open-loop benches were also run at 0 C, 70 C, 1.08 V and 1.32 V on each corner with `--at temp=0,70 --at vdd=1.08,1.32`. The noise bench was run at the three corners only.
 
 ## Ports
 
@@ -15,10 +15,12 @@ Every figure below comes from the schematic with estimated wire loads, run throu
 | VTAIL, VCASN, VCASP | both | tail and cascode gate biases, from lecbio_bias, gates only |
 | IREF | bias | sinks 100 nA from a source returned to VDD, rests at 0.56 to 0.72 V |
 | MODE | bias | CMOS input at VDD levels, 1 selects high mode |
-| VREF | bias | VDD minus 0.15 V minus the input device's VSG, sources up to 10 nA for a shift of 6 to 7 mV |
-| VCM | bias | VDD/2 from two matched PMOS diodes, 1.4 to 12 nA in the stack |
+| VREF | bias | VDD minus 0.15 V minus the input device's VSG, rests at 0.43 to 0.88 V |
+| VCM | bias | VDD/2 from two matched PMOS diodes, 1.4 to 13.6 nA in the stack |
 | IPR | bias | sinks 10 nA |
 | IB2 | bias | sinks 20 nA |
+
+The shift of VREF under a load current is not in the recorded results of the last run.
 
 ## Open-loop gain and tail headroom
 
@@ -31,13 +33,13 @@ The gain bench holds OUT at VREF with a 1e18 H servo inductor to MINUS, drives P
 | fast_hot | 0.876 | 76.0 | 72.0 | 0.178 |
 | tt, 0 C, 1.08 V | 0.477 | 76.6 | 77.1 | 0.139 |
 | tt, 0 C, 1.32 V | 0.717 | 79.2 | 79.4 | 0.139 |
-| tt, 70 C, 1.08 V | 0.587 | 74.7 | 73.6 | 0.179 |
+| tt, 70 C, 1.08 V | 0.587 | 74.7 | 73.6 | 0.180 |
 | tt, 70 C, 1.32 V | 0.827 | 77.1 | 75.3 | 0.180 |
-| slow, 0 C, 1.32 V | 0.666 | 78.6 | 79.0 | 0.140 |
+| slow, 0 C, 1.32 V | 0.666 | 78.6 | 79.0 | 0.141 |
 | slow, 70 C, 1.08 V | 0.538 | 74.3 | 73.7 | 0.181 |
 | slow, 70 C, 1.32 V | 0.778 | 76.8 | 75.7 | 0.181 |
 | fast, 0 C, 1.08 V | 0.527 | 76.2 | 76.4 | 0.138 |
-| fast, 0 C, 1.32 V | 0.767 | 78.7 | 78.0 | 0.138 |
+| fast, 0 C, 1.32 V | 0.767 | 78.8 | 78.0 | 0.138 |
 | fast, 70 C, 1.08 V | 0.636 | 74.2 | 71.6 | 0.178 |
 
 The slow_cold and fast_hot rows already stand for slow at 0 C and 1.08 V and for fast at 70 C and 1.32 V. Gain is 71.6 dB or more everywhere, against the 66 dB budget in the front end architecture (Budgets). The tail VSD is 0.138 V or more. The smallest saturation margin (VDS minus VDSAT) in the OTA is 29 mV, on the PMOS mirror at fast_hot and 0 C.
@@ -49,13 +51,13 @@ These come from benches/blocks/ota_pre_ol.sp. Gm is read at 10 Hz with OUT short
 | Figure | tt | slow_cold | fast_hot | Range over all conditions |
 |---|---|---|---|---|
 | Gm high (uS) | 2.87 | 3.17 | 2.41 | 2.40 to 3.19 |
-| Gm low (uS) | 0.579 | 0.638 | 0.491 | 0.489 to 0.644 |
+| Gm low (uS) | 0.579 | 0.639 | 0.491 | 0.489 to 0.644 |
 | Gm ratio | 4.95 | 4.97 | 4.91 | 4.91 to 4.97 |
-| PLUS capacitance (pF) | 1.63 | 1.57 | 1.71 | 1.57 to 1.71 |
+| PLUS capacitance (pF) | 1.62 | 1.57 | 1.71 | 1.57 to 1.71 |
 | MINUS capacitance (pF) | 1.60 | 1.56 | 1.66 | 1.56 to 1.66 |
-| Lowest mirror pole (kHz) | 26.2 | 27.8 | 23.3 | 23.1 to 27.8 |
+| Lowest mirror pole (kHz) | 26.2 | 27.8 | 23.3 | 23.1 to 27.9 |
 
-Gm follows 1/(n UT), so it falls by about 22 % from 27 C to 70 C at every process corner.
+Gm follows 1/(n UT), so it falls by 22 to 23 % from 0 C to 70 C at every process corner, and by about 14 % from 27 C to 70 C at tt.
 
 ## Noise
 
@@ -63,14 +65,13 @@ benches/blocks/ota_pre_noise.sp runs .noise from 1 to 150 Hz in high mode with t
 
 | Corner and condition | 1 Hz (nV/rtHz) | 100 Hz (nV/rtHz) | 1 to 150 Hz (uVrms) |
 |---|---|---|---|
-| tt | 1151 | 181 | 3.11 |
+| tt | 1150 | 181 | 3.11 |
 | slow_cold | 1106 | 165 | 2.91 |
-| fast_hot | 1245 | 209 | 3.50 |
-| tt, 70 C | 1285 | 211 | 3.56 |
-| slow, 70 C | 1327 | 213 | 3.63 |
-| fast, 0 C | 1035 | 161 | 2.78 |
+| fast_hot | 1245 | 209 | 3.49 |
 
-The OTA misses the noise budget of the front end architecture (Budgets), which is 2.6 uVrms at tt and 3.5 uVrms at 70 C, by 0.5 uVrms at tt and by up to 0.13 uVrms at 70 C. The input pair gives about 1.8 uVrms of the total at tt. The rest is mirror flicker, about 1.6 uVrms from the NMOS mirrors and 1.7 uVrms from the PMOS mirror, as a per-device breakdown of the same .noise run at tt shows. Longer mirror devices lower it only by moving the mirror poles below 20 kHz, and narrower ones push VDSAT past the headroom.
+The last run has no noise figure at the 0 C, 70 C, 1.08 V and 1.32 V conditions, because the noise bench ran at the three corners only.
+
+The OTA misses the noise budget of the front end architecture (Budgets), which is 2.6 uVrms at tt and 3.5 uVrms at 70 C, by 0.5 uVrms at tt. At fast_hot, the only 70 C point in the last run, it gives 3.49 uVrms and stays within the 70 C figure by 0.01 uVrms. The bench prints only the total, so the last run does not show how much of it comes from the input pair and how much from mirror flicker. Longer mirror devices would lower the mirror flicker only by moving the mirror poles below 20 kHz, and narrower ones would push VDSAT past the headroom.
 
 ## Supply currents
 
@@ -89,4 +90,4 @@ The bias current stays between 0.121 and 0.138 uA over all conditions.
 
 ## What was not run
 
-Mismatch samples, the closed preamp loop, the output swing of plus or minus 0.1 V about VREF, and the start of the block from power-up were not run here.
+Mismatch samples, the closed preamp loop, the output swing of plus or minus 0.1 V about VREF, and the start of the block from power-up were not run here. The noise bench was not run at the 0 C, 70 C, 1.08 V and 1.32 V conditions, and no per-device noise breakdown is in the last run.
