@@ -1,5 +1,5 @@
 * Stage 2 loop gain with the preamp stand-in
-.include spice/lecbio_ota_miller.sp
+.include spice/lecbio_stage2.sp
 
 * supplies and bias
 VDD vdd 0 {vdd}
@@ -18,33 +18,18 @@ RSRC src in 100meg
 XCP1 in 0 cap_cmim w=51.6u l=51.6u
 XCP2 in 0 cap_cmim w=51.6u l=51.6u
 
-* feedback network of lecbio_stage2, built around its amplifier
-* The block has no break point, so this bench repeats its capacitors and balancing network unit for unit.
-XCI1 inv in cap_cmim w=51.6u l=51.6u
-XCI2 inv in cap_cmim w=51.6u l=51.6u
-XCI3 inv in cap_cmim w=51.6u l=51.6u
-XCI4 inv in cap_cmim w=51.6u l=51.6u
-XCF inv out cap_cmim w=51.6u l=51.6u
-XPRF inv out vg2 vcm lecbio_pseudores
-XPRD ninp vcm vg2 vcm lecbio_pseudores
-XCD ninp 0 cap_cmim w=51.6u l=51.6u
-XCWI inv 0 cparasitic c=10f
-XCWP ninp 0 cparasitic c=10f
-XCWO out 0 cparasitic c=10f
-
-* loop break at the inverting gate, closed at DC
-LBRK inv gate 1e9
-CINJ gate inj 1
-VINJ inj 0 dc 0 ac 1
-
-* amplifier and ADC load
-XOTA vdd 0 ninp gate out ib lecbio_ota_miller
+* block with its feedback return opened by a probe, and the ADC load
+XS2 vdd 0 in out fb vcm vg2 ib lecbio_stage2
 XCL out 0 cap_cmim w=51.6u l=51.6u
+
+* probes for Tian's method, a voltage and a current injection at the return
+VPR fb out dc 0 ac 0
+IPR 0 fb dc 0 ac 0
 
 * solver settings
 .option gmin=1e-15 itl1=1000
-.nodeset v(inv)={vdd/2} v(gate)={vdd/2} v(ninp)={vdd/2} v(out)={vdd/2} v(xprf.mid)={vdd/2} v(xprd.mid)={vdd/2} v(xprt.mid)={vdd/2}
-+ v(xota.x)={vdd-0.35} v(xota.d1)={vdd-0.35} v(xota.tail)={vdd/2-0.27} v(xota.nb)=0.2 v(ib)={vdd-0.37}
+.nodeset v(xs2.inv)={vdd/2} v(xs2.ninp)={vdd/2} v(out)={vdd/2} v(xs2.midf)={vdd/2} v(xs2.xprd.mid)={vdd/2} v(xprt.mid)={vdd/2}
++ v(xs2.xota.x)={vdd-0.35} v(xs2.xota.d1)={vdd-0.35} v(xs2.xota.tail)={vdd/2-0.27} v(xs2.xota.nb)=0.2 v(ib)={vdd-0.37}
 
 .control
 * search the gate bias for 1 TOhm per pair
@@ -71,9 +56,17 @@ alter vbgt dc = $&vg2
 alter vbg dc = $&vg2
 echo "vg2_v = $&vg2"
 
-* loop gain is minus the return over the injection
+* loop gain by Tian's method
+alter @vpr[acmag] = 1
 ac dec 40 1 10meg
-let loop = -v(inv)/v(gate)
+let tv = -v(out)/v(fb)
+set voltage_run = $curplot
+alter @vpr[acmag] = 0
+alter @ipr[acmag] = 1
+ac dec 40 1 10meg
+let ti = i(vpr)/(1 - i(vpr))
+let tv = {$voltage_run}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
 let mag = db(loop)
 let phase = 180/pi*cph(loop)
 meas ac loop_dc_db find mag at=10

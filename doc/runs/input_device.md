@@ -11,4 +11,4 @@ The preamp input nodes are held only by pseudo-resistors of 1.6 TOhm or more, so
 | Node shift through 1.6 TOhm (V) | 745 | 0 | input_device_gate.sp at fast_hot |
 | VSG at 120 nA (V) | 0.188 | 0.409 | input_device_gate.sp at tt |
 
-The last run has no point at tt and 70 C, so the gate current there is not in it. A single picoampere into 1.6 TOhm moves the node by 1.6 V, which is more than the supply. The thin-oxide device leaks 22 pA at tt and 465 pA at fast_hot, so it would drive the input node to a rail. The thick-oxide device has no gate current in the kit's model, which is why the input pair is sg13_hv_pmos. Note that the model's zero is not a measured silicon figure.
+The bench was not run at tt and 70 C, so there is no gate current for that point. A single picoampere into 1.6 TOhm moves the node by 1.6 V, which is more than the supply. The thin-oxide device leaks 22 pA at tt and 465 pA at fast_hot, so it would drive the input node to a rail. The thick-oxide device has no gate current in the kit's model, which is why the input pair is sg13_hv_pmos. Note that the model's zero is not a measured silicon figure.

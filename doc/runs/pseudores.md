@@ -17,11 +17,11 @@ This note gives the block results of lecbio_pseudores and lecbio_prbias. The fig
 | lecbio_prbias | VG1 | out | gate of the preamp pairs, wells at VREF, rests 0.21 V (slow_cold) to 1.02 V (fast_hot) |
 | lecbio_prbias | VG2 | out | gate of the second-stage pairs, wells at VCM, rests 0.23 V (slow_cold) to 0.64 V (fast_hot) |
 
-The levels and currents in this table come from benches/blocks/pseudores_r_vctrl.sp at tt, slow_cold and fast_hot, schematic. The bench also prints the VREF current with VCTRL at VDD, but that figure is not in the recorded results of the last run.
+The levels and currents in this table come from benches/blocks/pseudores_r_vctrl.sp at tt, slow_cold and fast_hot, schematic. With VCTRL at VDD, the same bench gives a VREF current of 29.4 pA at tt, 27.8 pA at slow_cold and 32.3 pA at fast_hot.
 
 ## How to set VCTRL
 
-You tie VCTRL to VSS for the default, a preamp high-pass near 0.05 Hz. Raising VCTRL through VCM steers the 1 nA tail onto the 50 pA floor, so at VDD the current is 21 times the default. How far the high-pass corners rise at VDD is not in the recorded results of the last run. The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. Both ends depend only on device ratios, which is why the default is referred to VSS.
+You tie VCTRL to VSS for the default, a preamp high-pass near 0.05 Hz. Raising VCTRL through VCM steers the 1 nA tail onto the 50 pA floor, so at VDD the bias current is 21 times the default. The bench prints the high-pass corners only at the default, but each corner scales as the inverse of the resistance, so at VDD it rises by the tuning ratio given below, 22.8 times for the preamp and 23.1 times for the second stage at tt. The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. Both ends depend only on device ratios, which is why the default is referred to VSS.
 
 ## Default resistance over corners and conditions
 
@@ -43,7 +43,7 @@ The preamp pair stays between 10.8 and 16.3 TOhm, a spread of 1.51 times, and th
 
 ## Resistance against VCTRL
 
-Values are in TOhm, from benches/blocks/pseudores_r_vctrl.sp at each nominal corner, schematic. The last row is VCTRL at VDD. The recorded results of the last run end the sweep after the preamp value at 0.65 V, so the cells marked "not shown" are not in the last run.
+Values are in TOhm, from benches/blocks/pseudores_r_vctrl.sp at each nominal corner, schematic. The last row is VCTRL at VDD, which is 1.2 V at tt, 1.08 V at slow_cold and 1.32 V at fast_hot.
 
 | VCTRL (V) | pre tt | pre slow_cold | pre fast_hot | stage2 tt | stage2 slow_cold | stage2 fast_hot |
 |---|---|---|---|---|---|---|
@@ -54,18 +54,18 @@ Values are in TOhm, from benches/blocks/pseudores_r_vctrl.sp at each nominal cor
 | 0.5 | 6.0 | 2.3 | 7.6 | 0.36 | 0.13 | 0.65 |
 | 0.55 | 2.8 | 1.09 | 5.1 | 0.17 | 0.065 | 0.39 |
 | 0.6 | 1.37 | 0.75 | 2.9 | 0.082 | 0.046 | 0.20 |
-| 0.65 | 0.91 | 0.66 | 1.65 | not shown | not shown | not shown |
-| 0.7 | not shown | not shown | not shown | not shown | not shown | not shown |
-| 0.8 | not shown | not shown | not shown | not shown | not shown | not shown |
-| VDD | not shown | not shown | not shown | not shown | not shown | not shown |
+| 0.65 | 0.91 | 0.66 | 1.65 | 0.055 | 0.041 | 0.11 |
+| 0.7 | 0.77 | 0.64 | 1.11 | 0.046 | 0.039 | 0.070 |
+| 0.8 | 0.72 | 0.63 | 0.84 | 0.043 | 0.039 | 0.053 |
+| VDD | 0.72 | 0.63 | 0.81 | 0.043 | 0.039 | 0.050 |
 
 | Figure | tt | slow_cold | fast_hot | Bench | Netlist |
 |---|---|---|---|---|---|
-| tune_ratio_pre, nominal | not shown | not shown | not shown | benches/blocks/pseudores_r_vctrl.sp | schematic |
-| tune_ratio_pre, least over 0/70 C and 1.08/1.32 V | not shown | not shown | not shown | benches/blocks/pseudores_r_vctrl.sp | schematic |
-| tune_ratio_stage2, least over the same | not shown | not shown | not shown | benches/blocks/pseudores_r_vctrl.sp | schematic |
+| tune_ratio_pre, nominal | 22.8 | 23.3 | 13.4 | benches/blocks/pseudores_r_vctrl.sp | schematic |
+| tune_ratio_pre, least over 0/70 C and 1.08/1.32 V | 14.8 | 15.1 | 13.4 | benches/blocks/pseudores_r_vctrl.sp | schematic |
+| tune_ratio_stage2, least over the same | 22.0 | 21.6 | 22.4 | benches/blocks/pseudores_r_vctrl.sp | schematic |
 
-The tuning ratios are the default resistance over the resistance with VCTRL at VDD. The bench prints them, but they are not in the recorded results of the last run.
+The tuning ratios are the default resistance over the resistance with VCTRL at VDD. At 0 C every ratio lies between 22.5 and 23.9, but at 70 C the preamp ratio falls to between 13.4 and 15.1, while the second-stage ratio stays at 21.6 or more.
 
 ## gmin and the model floor
 
@@ -85,10 +85,10 @@ The offset is on B, the OTA output side, with A at the well level. The DC value 
 
 | Offset | pre DC tt | pre AC tt | pre DC fast_hot | stage2 DC tt | stage2 AC tt | stage2 DC slow_cold | stage2 DC fast_hot |
 |---|---|---|---|---|---|---|---|
-| -0.4 V | 221 | 1636 | 57 | 15.3 | 1510 | 14.9 | 13.2 |
+| -0.4 V | 221 | 1637 | 57 | 15.3 | 1511 | 14.9 | 13.2 |
 | -50 mV | 36 | 106 | 19.0 | 2.2 | 6.8 | 2.1 | 2.3 |
 | +50 mV | 5.4 | 2.4 | 4.8 | 0.32 | 0.14 | 0.25 | 0.44 |
-| +0.4 V | 1.3e-4 | 1.5e-5 | 4.1e-4 | 3.9e-5 | 6.9e-6 | 2.6e-5 | 8.0e-5 |
+| +0.4 V | 1.3e-4 | 1.5e-5 | 4.1e-4 | 3.9e-5 | 6.9e-6 | 2.6e-5 | 8.1e-5 |
 
 The pair conducts like two diodes. With B 0.4 V above the well, the second-stage pair passes about 10 nA (39 MOhm at tt), and 0.4 V below it passes only 26 fA. You see this asymmetry as a shift of the mean output level under a large swing.
 
@@ -118,4 +118,4 @@ The loops settle within about 1 s of power-up and show under 1 mV of overshoot a
 
 ## What was not run
 
-No mismatch samples and no noise were run. VREF came from a stand-in, not from the bias block. A run with that stand-in 40 mV lower at slow_cold is not in the last run. The gate bias has not yet been run with the preamp core or the second stage around it.
+No mismatch samples and no noise were run. VREF came from a stand-in, not from the bias block. A run with that stand-in 40 mV lower at slow_cold was not run. The gate bias has not yet been run with the preamp core or the second stage around it.

@@ -21,7 +21,7 @@ The figures in this note come from the runs recorded in doc/runs/results, writte
 | lecbio_stage2 | VG2 | in | pseudo-resistor gate bias for 1 TOhm per pair, 0.23 V (slow_cold) to 0.63 V (fast_hot), no DC current |
 | lecbio_stage2 | IB | current | as for lecbio_ota_miller |
 
-The cells are lecbio_ota_miller and lecbio_pseudores. The stage2_ac, stage2_large and stage2_swing decks include spice/lecbio_stage2.sp and tie FB to OUT. The miller_ol and stage2_loop decks include spice/lecbio_ota_miller.sp only.
+The cells are lecbio_ota_miller and lecbio_pseudores. The stage2_ac, stage2_large and stage2_swing decks include spice/lecbio_stage2.sp and tie FB to OUT. The stage2_loop deck includes it too and opens FB with a probe. The miller_ol deck includes spice/lecbio_ota_miller.sp only.
 
 ## Results
 
@@ -35,7 +35,7 @@ The cells are lecbio_ota_miller and lecbio_pseudores. The stage2_ac, stage2_larg
 | high-pass corner (Hz) | 0.041 | 0.034 | 0.122 | benches/blocks/stage2_ac.sp | near 0.04 at tt, at most 0.5 |
 | OUT DC level less VCM (mV) | -0.33 | -0.18 | 6.2 | benches/blocks/stage2_ac.sp | within 30 |
 | phase margin of the stage-2 loop (deg) | 77.9 | 80.7 | 75.1 | benches/blocks/stage2_loop.sp | at least 60 |
-| loop unity-gain frequency (kHz) | 16.0 | 14.0 | 19.4 | benches/blocks/stage2_loop.sp | |
+| loop unity-gain frequency (kHz) | 16.1 | 14.0 | 19.7 | benches/blocks/stage2_loop.sp | |
 | OUT mean shift, 100 mV peak at 10 Hz (mV) | -0.38 | 0.77 | -1.7 | benches/blocks/stage2_large.sp | within 30 |
 | distortion, 100 mV peak at 10 Hz (%) | 0.022 | 0.023 | 0.035 | benches/blocks/stage2_large.sp | |
 | OUT lowest and highest, full-scale sine (V) | 0.136, 1.063 | 0.138, 0.944 | 0.134, 1.183 | benches/blocks/stage2_swing.sp | 0.13 and VDD less 0.13 |
@@ -45,14 +45,14 @@ The swing bench sets the input peak to (VDD/2 - 0.13 V)/4, so the output peaks f
 
 stage2_ac and stage2_loop were also run at temp 0 and 70 C with vdd 1.08 and 1.32 V on each corner. Over those twelve runs the gain lies between 12.010 and 12.025 dB, the bandwidth between 6.85 and 12.1 kHz, the high-pass corner between 0.034 Hz (slow_cold, 0 C, 1.08 V) and 0.122 Hz (fast_hot, 70 C, 1.32 V), the OUT level within 6.2 mV of VCM, and the phase margin between 75.1 and 80.7 deg.
 
-Lowering gmin from 1e-15 S to 1e-17 S moves the high-pass corner by less than 0.001 % in every stage2_ac run. The default gmin of 1e-12 S would reach the pair, so stage2_ac, stage2_loop, stage2_large and stage2_swing set gmin to 1e-15 S in their decks, and miller_ol sets none. The front end's own sign-off benches run at 1e-16 S, but these block runs use the value in each deck. At 1e-15 S the probe needs VG2 = 0.407 V for 1 TOhm at tt. The VG2 it would need at 1e-12 S is not in the last run.
+Lowering gmin from 1e-15 S to 1e-17 S moves the high-pass corner by less than 0.001 % in every stage2_ac run. The default gmin of 1e-12 S would reach the pair, so stage2_ac, stage2_loop, stage2_large and stage2_swing set gmin to 1e-15 S in their decks, and miller_ol sets none. The front end's own sign-off benches run at 1e-16 S, but these block runs use the value in each deck. At 1e-15 S the probe needs VG2 = 0.407 V for 1 TOhm at tt. No deck searches VG2 at 1e-12 S, so that case was not run.
 
 ## Large-signal output mean
 
-With lecbio_pseudores itself across C_f2 (gates on VG2, wells on VCM) the pair conducts far more with OUT above VCM than below it. benches/blocks/stage2_large.sp at tt on that earlier revision moved the OUT mean by -291 mV, clipped the troughs at VSS and gave 9.2 % distortion. Those figures are not in the last run.
+With lecbio_pseudores itself across C_f2 (gates on VG2, wells on VCM) the pair conducts far more with OUT above VCM than below it. benches/blocks/stage2_large.sp at tt on that earlier revision moved the OUT mean by -291 mV, clipped the troughs at VSS and gave 9.2 % distortion. Those figures come from a run of that earlier revision, which was not run again for the recorded results.
 
 The feedback pair is now two devices inside lecbio_stage2. The device on the inverting side keeps its gate on VG2 and its well on VCM. The device on the output side has its well on FB and its gate on FB less (VCM - VG2). A level shift makes that voltage. A replica of a hundred pair units with its source at VCM and its gate on VG2 sets a current of a few pA. An sg13_hv_nmos mirror copies it into a diode-connected replica whose source sits at FB. Both devices then see the same gate and well bias whatever the swing, and the mean shift falls to the values in the table. Both devices copy the geometry of lecbio_pseudores (0.3 um by 10 um), so the variant must follow any change to that cell.
 
 ## Limits of these benches
 
-lecbio_stage2 now has the feedback-return port FB, but benches/blocks/stage2_loop.sp does not use it. The bench still builds the capacitor units, wire loads and balancing network around lecbio_ota_miller and breaks the loop at the inverting gate with a 1 GH inductor. It uses lecbio_pseudores across C_f2, which at the loop's 12 to 21 kHz is an open circuit. Its capacitor units also keep their top plates on the inverting and non-inverting inputs, where the block now puts them on IN, FB and VSS. No mismatch samples were run, and nothing here has been extracted.
+benches/blocks/stage2_loop.sp opens the feedback return FB of lecbio_stage2 with a voltage probe and a current probe and takes the loop gain by Tian's method from two AC runs, so the block's own feedback network and level shift are in the loop. No mismatch samples were run, and nothing here has been extracted.
