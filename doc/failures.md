@@ -35,6 +35,9 @@ The output stage current was 20 % above its design value in `benches/blocks/mill
 ## No operating point on the TOhm nodes
 The whole front end fell back to a transient operating point in `benches/ac.sp` at every corner, which left both preamp input nodes near 0 V. Two causes were found by cutting the circuit down at tt, 0 C, 1.08 V. First, the kit's cap_cmim puts a 55 mOhm resistor on its top-plate pin, and 18 S beside a node whose total conductance is below 1e-13 S cancels in double precision, so the node voltage jitters by tens of millivolts between Newton steps. Second, the default gmin of 1e-12 S acts across the PSP junctions and swamps the pseudo-resistors. Every cap_cmim now has its top plate on the low-impedance side and its bottom plate on the high-impedance node, and the simulations run with gmin at 1e-16 S. The bottom-plate parasitic, under 1 % of a unit, is equal on the two preamp input nodes. The ac bench shows that the high-pass corner does not move when gmin is lowered to 1e-19 S.
 
+## Operating point lost in mismatch samples
+With the plates turned and gmin at 1e-16 S, 5 of the 30 slow_cold samples of `benches/cmrr.sp` still fell back to a transient operating point and read -4 to 6 dB. The model's gate resistance of the 40-finger input pair sits beside the TOhm input nodes, and its conductance cancels in double precision as the cap_cmim resistor's did. The input pair now has 4 fingers of 250 um, which settled those samples. The 152-finger replica in lecbio_prbias does the same beside VG1 in a few samples, and neither gate stopper resistors, nor rshunt, nor KLU, nor another pivot tolerance settled every one. The benches now take the operating point again with another gmin stepping factor when the input nodes are not at rest (benches/settle.ctl), and a run that never settles fails. The last sign-off run settled all 90 cmrr samples and every ac, noise and loop condition this way.
+
 ## Upper corner low when hot
 With 8 pF of C_Lx the upper corner read 140 Hz in high mode and 28.5 Hz in low mode at tt and 70 C in `benches/ac.sp`, below the specification's 150 Hz and 30 Hz. The transconductance of the weak-inversion input pair falls as temperature rises, and 8 pF had been sized for the plan's 3 uS where the OTA gives 2.87 uS. C_Lx is now 2 pF, which puts the spread over corners and temperatures near the geometric centre of each window.
 
