@@ -63,11 +63,11 @@ XRnB FB GFB MIDN FB sg13_hv_pmos w=0.3u l=10u ng=1
 
 * level shift, VREF - VG copied below FB
 * The replicas have the W/L of the gate-bias replica in lecbio_prbias, so they run near its 1 pA.
-* One finger each, because the gate resistance of many fingers beside a pA node stalls the operating point.
-XLA SHIFT VG VREF VREF sg13_hv_pmos w=45.6u l=4u ng=1
+* Five fingers of 9.12 um each, written as one instance for the reason given at the input pair.
+XLA SHIFT VG VREF VREF sg13_hv_pmos w=45.6u l=4u ng=5
 XLN1 SHIFT SHIFT VSS VSS sg13_hv_nmos w=4u l=2u
 XLN2 GFB SHIFT VSS VSS sg13_hv_nmos w=4u l=2u
-XLB GFB GFB FB FB sg13_hv_pmos w=45.6u l=4u ng=1
+XLB GFB GFB FB FB sg13_hv_pmos w=45.6u l=4u ng=5
 
 * non-inverting pseudo-resistor, wells on VREF
 XRp NP VREF VG VREF lecbio_pseudores

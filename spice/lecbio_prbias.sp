@@ -1,4 +1,30 @@
 * Pseudo-resistor gate bias
+
+* floor source, 2 um by 80 um
+.subckt lecbio_prbias_floor D G S B
+XU1 D G N1 B sg13_hv_pmos w=2u l=10u
+XU2 N1 G N2 B sg13_hv_pmos w=2u l=10u
+XU3 N2 G N3 B sg13_hv_pmos w=2u l=10u
+XU4 N3 G N4 B sg13_hv_pmos w=2u l=10u
+XU5 N4 G N5 B sg13_hv_pmos w=2u l=10u
+XU6 N5 G N6 B sg13_hv_pmos w=2u l=10u
+XU7 N6 G N7 B sg13_hv_pmos w=2u l=10u
+XU8 N7 G S B sg13_hv_pmos w=2u l=10u
+.ends lecbio_prbias_floor
+
+* reference sink, 1 um by 24 um
+.subckt lecbio_prbias_sink D G S B
+XU1 D G N1 B sg13_hv_nmos w=1u l=8u
+XU2 N1 G N2 B sg13_hv_nmos w=1u l=8u
+XU3 N2 G S B sg13_hv_nmos w=1u l=8u
+.ends lecbio_prbias_sink
+
+* pA mirror device, 0.3 um by 20 um
+.subckt lecbio_prbias_mirror D G S B
+XU1 D G N1 B sg13_hv_pmos w=0.3u l=10u
+XU2 N1 G S B sg13_hv_pmos w=0.3u l=10u
+.ends lecbio_prbias_mirror
+
 .subckt lecbio_prbias VDD VSS VCTRL VREF VCM IPR VG1 VG2
 
 * IPR reference diode
@@ -6,22 +32,22 @@ XMP0 IPR IPR VDD VDD sg13_hv_pmos w=2u l=4u m=10   $ ten 1 nA units in weak inve
 
 * tuning tail and floor
 XMPT TAIL IPR VDD VDD sg13_hv_pmos w=2u l=4u       $ one unit, 1 nA tail
-XMPF NT IPR VDD VDD sg13_hv_pmos w=2u l=80u        $ twenty unit lengths, 50 pA floor
+XMPF NT IPR VDD VDD lecbio_prbias_floor            $ twenty unit lengths, 50 pA floor
 
 * tuning pair against VCM
 * VCTRL at VSS, the default, sends the whole tail to VSS and leaves the floor alone.
 * VCTRL at VDD adds the tail to the floor, 21 times the floor current.
-XMPA VSS VCTRL TAIL TAIL sg13_hv_pmos w=20u l=1u   $ wide, tail keeps 0.1 V at 1.08 V
-XMPB NT VCM TAIL TAIL sg13_hv_pmos w=20u l=1u      $ matches XMPA
+XMPA VSS VCTRL TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2   $ wide, tail keeps 0.1 V at 1.08 V
+XMPB NT VCM TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2      $ matches XMPA
 
 * tuning current diode
 XMNT NT NT VSS VSS sg13_hv_nmos w=1u l=4u m=8      $ eight units against the pA sink
 
 * reference paths
-XMNS RB NT VSS VSS sg13_hv_nmos w=1u l=24u         $ 1/48 of the diode, 1 pA at the default
-XMPRD RB RB VDD VDD sg13_hv_pmos w=0.3u l=20u      $ narrow and long, 0.2 V or more at 1 pA
-XMPRM1 SB1 RB VDD VDD sg13_hv_pmos w=0.3u l=20u    $ matches XMPRD
-XMPRM2 SB2 RB VDD VDD sg13_hv_pmos w=0.3u l=20u    $ matches XMPRD
+XMNS RB NT VSS VSS lecbio_prbias_sink              $ 1/48 of the diode, 1 pA at the default
+XMPRD RB RB VDD VDD lecbio_prbias_mirror           $ narrow and long, 0.2 V or more at 1 pA
+XMPRM1 SB1 RB VDD VDD lecbio_prbias_mirror         $ matches XMPRD
+XMPRM2 SB2 RB VDD VDD lecbio_prbias_mirror         $ matches XMPRD
 * These diodes copy the replica sense diodes at the same current.
 * Hot on the fast corner a sense diode sits below 3 UT and its mirror gains, and the same gain here cancels it.
 XMNRD1 SB1 SB1 VSS VSS sg13_hv_nmos w=4u l=2u      $ matches XMND1
@@ -35,8 +61,8 @@ XMDR2 SB2 VDD VCM VCM sg13_hv_pmos w=2.7u l=4u ng=9        $ matches XMR2
 XMR1 D1 VG1 VREF VREF sg13_hv_pmos w=45.6u l=4u ng=152   $ 152 fingers of 0.3 um, 16 TOhm a pair
 XMND1 D1 D1 VSS VSS sg13_hv_nmos w=4u l=2u         $ wide, D1 stays 0.1 V below VREF at slow_cold
 XMNM1 P1 D1 VSS VSS sg13_hv_nmos w=4u l=2u         $ matches XMND1
-XMPD1 P1 P1 VDD VDD sg13_hv_pmos w=0.3u l=20u      $ matches XMPRD
-XMPM1 VG1 P1 VDD VDD sg13_hv_pmos w=0.3u l=20u     $ replica current into VG1
+XMPD1 P1 P1 VDD VDD lecbio_prbias_mirror           $ matches XMPRD
+XMPM1 VG1 P1 VDD VDD lecbio_prbias_mirror          $ replica current into VG1
 XMNRM1 VG1 SB1 VSS VSS sg13_hv_nmos w=4u l=2u      $ reference current out of VG1
 XC1 VREF VG1 cap_cmim w=25.8u l=25.8u              $ 1 pF dominant pole, VG1 follows VREF ripple
 
@@ -44,8 +70,8 @@ XC1 VREF VG1 cap_cmim w=25.8u l=25.8u              $ 1 pF dominant pole, VG1 fol
 XMR2 D2 VG2 VCM VCM sg13_hv_pmos w=2.7u l=4u ng=9  $ 9 fingers of 0.3 um, 1 TOhm a pair
 XMND2 D2 D2 VSS VSS sg13_hv_nmos w=4u l=2u         $ as XMND1
 XMNM2 P2 D2 VSS VSS sg13_hv_nmos w=4u l=2u         $ matches XMND2
-XMPD2 P2 P2 VDD VDD sg13_hv_pmos w=0.3u l=20u      $ matches XMPRD
-XMPM2 VG2 P2 VDD VDD sg13_hv_pmos w=0.3u l=20u     $ replica current into VG2
+XMPD2 P2 P2 VDD VDD lecbio_prbias_mirror           $ matches XMPRD
+XMPM2 VG2 P2 VDD VDD lecbio_prbias_mirror          $ replica current into VG2
 XMNRM2 VG2 SB2 VSS VSS sg13_hv_nmos w=4u l=2u      $ reference current out of VG2
 XC2 VCM VG2 cap_cmim w=25.8u l=25.8u               $ 1 pF dominant pole, VG2 follows VCM
 
