@@ -3,6 +3,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set errors 0
+fconfigure stdout -buffering line
 
 proc fail {message} {
     puts stderr "model_range: $message"
@@ -11,7 +12,7 @@ proc fail {message} {
 
 proc report_error {message} {
     global errors
-    puts "error: $message"
+    puts stderr "error: $message"
     incr errors
 }
 
@@ -176,8 +177,8 @@ proc um {value} {
 }
 
 # judge one MOS instance
-# Returns a list of broken bounds, or raises an error on an unparsed line.
-proc check_instance {name device parameters range} {
+# Returns L, the width per finger and the broken bounds, or raises an error on an unparsed line.
+proc check_instance {name parameters range} {
     foreach key {w l} {
         if {![dict exists $parameters $key]} {
             error "$name has no $key="
@@ -191,9 +192,10 @@ proc check_instance {name device parameters range} {
     set fingers 1
     if {[dict exists $parameters ng]} {
         set fingers [dict get $parameters ng]
-        if {![regexp {^[0-9]+$} $fingers] || $fingers < 1} {
+        if {![regexp {^[0-9]+$} $fingers] || [scan $fingers %d] < 1} {
             error "$name ng=$fingers is not a whole number of fingers"
         }
+        set fingers [scan $fingers %d]
     }
     set finger [expr {$w / $fingers}]
 
@@ -264,7 +266,7 @@ proc check_netlist {path shown ranges} {
         }
 
         incr checked
-        if {[catch {check_instance [lindex $words 0] $model $parameters [dict get $ranges $model]} result]} {
+        if {[catch {check_instance [lindex $words 0] $parameters [dict get $ranges $model]} result]} {
             report_error "$shown:$number: $result"
             continue
         }
