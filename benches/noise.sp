@@ -13,8 +13,9 @@ set stage2 = xdut.xstage2
 
 * high mode, 1 to 150 Hz
 .include benches/settle.ctl
+* The integrated noise is read from the current plot, because its plot name moves
+* when an earlier operating point fell back to a transient.
 noise v(out) vp dec 50 1 150
-setplot noise2
 let noise_uvrms = inoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"
 .endc

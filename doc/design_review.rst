@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand and ran no simulation. A second review of the plan added the cases R1 to R3. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand and ran no simulation. A second review of the plan added the cases R1 to R3. A later round, held when the plan met the kit and the tools, added the cases 10 to 14; its reviewer reproduced cases 10 and 11 by simulation on copies of the schematic. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,28 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Risks cmrr on silicon.
      - Not built yet. A project row runs the cmrr bench with 30 mismatch samples and the specification's 60 dB on the extracted lecbio_preamp_core, once the core is drawn. It is listed as pending.
      - The project's extracted cmrr row.
+   * - 10
+     - Magic extracts one device per finger, so the drawn input pair reaches the simulator as 100 instances a side. Written that way on the schematic, no ac condition at tt comes to rest, and neither fewer, longer fingers (8 to 30 instances of 5 or 10 um length), nor KLU, nor other pivot settings settle it.
+     - Blocks every row on the extracted core.
+     - The schematic holds each half as one instance of 100 fingers, and the extracted core is simulated through the project's own netlist, in which scripts/merge_fingers.tcl joins parallel fingers into one instance. The sign-off matches that netlist against the schematic and against Magic's capacitance.
+     - tests/merge_fingers.test; the deciding runs in doc/runs/results/input_pair_fingers.txt; row cmrr with 30 samples at every corner and the ac rows on the extracted core.
+   * - 11
+     - Once the core is simulated from its layout, a planted fault in the core's netlist writer reaches no simulation, so it is no longer caught and CI fails.
+     - Breaks the faults check.
+     - The circuit fault is planted in the second stage, which stays schematic (its feedback capacitor written as two units). The layout fault patches the layout script.
+     - The faults check of both sign-off configurations.
+   * - 12
+     - Once the core is drawn, a model fit that names the OTA's schematic fits a circuit that the front end no longer simulates, and the plan's equations already run 3 to 5 % above the transistors.
+     - Blocks model_fh_low and model_fh_high.
+     - Not built yet. The fit is to take the drawn core, simulated alone with its loop opened, and the model to carry the finite loop gain and the output-node capacitance.
+     - Rows model_fh_low and model_fh_high, listed as pending until the model is built.
+   * - 13
+     - A linear pseudo-resistor in the model recovers from a 300 mV electrode step within about 25 s, where the transistor pair drains the input node at its saturated large-signal current for far longer.
+     - Falsifies the ECG record and the recovery figure.
+     - Not built yet. The model is to carry the pair's large-signal current fitted from its block at plus and minus 0.3 V.
+     - The model and its electrode-step record, listed as pending.
+   * - 14
+     - A model range test that takes 0.15 um as the width floor of every type lets an HV device of 0.2 um pass.
+     - Lets a device outside the model's range pass.
+     - scripts/model_range.tcl reads the bounds of each type from the kit's model files and treats them as inclusive.
+     - tests/model_range.test, with 0.29 and 0.30 um HV widths and 0.39 and 0.40 um HV PMOS lengths in both orders, and the run over every netlist in spice/.

@@ -45,3 +45,12 @@ With 8 pF of C_Lx the upper corner read 140 Hz in high mode and 28.5 Hz in low m
 A 1 mV peak electrode signal at 10 Hz moved the preamp mean by -58 mV and OUT's mean by +177 mV after 12 s in `benches/fullscale.sp` at tt, because the preamp's feedback pair rectifies the preamp swing just as the stage-2 pair did. The first attempt gave the output-side device of the preamp pair its well on FB and its gate on FB less (VREF - VG) through a replica level shift, as in stage 2. That brought tt to 3.7 mV and slow_cold to -3.7 mV, but fast_hot still reads 68.5 mV and tt at 70 C 117 mV, with the preamp mean 44 to 51 mV low. The second attempt raised the level-shift current ten times (100 um by 0.5 um replicas) and moved the tt, 70 C figure by 3 mV only. A probe of the operating point at tt and 70 C then showed why. VREF - VG is -77 mV when hot, since the gate bias sits above VREF to keep the pairs at 12 TOhm, while the level shift gave FB - GFB = +20 mV. At a negative VSG the replica carries far less than its design current, and the NMOS mirror passes its own zero-bias current instead. Giving the pair's two devices negligible junction areas changed nothing, which rules out junction conduction. The change of the second attempt was taken back.
 
 The third attempt replaced the level shift with a bootstrap. GFB followed FB through a 1 pF cap_cmim and settled to VG through an idle lecbio_pseudores with its gate on VG. GFB then sat 5 to 8 mV from VG at every corner, and the full-scale row read -6.7 mV at tt, -26.5 mV at slow_cold and 21.7 mV at fast_hot, with 56 mV left at tt and 70 C. The idle pair, though, leaves GFB with almost no DC conductance, and no gmin stepping factor brought the operating point to rest in 19 of the 90 cmrr samples and at slow_cold, 0 C, 1.32 V in the ac, noise and loop benches. The bootstrap was taken back, so the first attempt stands and the row stays pending at fast_hot with 68.5 mV.
+
+## Input pair drawn one device per finger
+Magic extracts one device per finger, so the drawn pair reaches the simulator as 100 instances a side whatever the schematic says. Written that way on the schematic, the ac bench found no operating point at rest at tt. Fewer, longer fingers at the same or a smaller gate area (8, 15 and 30 instances of 10 or 5 um length) still failed at 0 C, and they lost up to half of the transconductance, because the thick-oxide PMOS leaves weak inversion at those widths over lengths. Adding klu, or pivrel and pivtol, to the options settled none of them (doc/runs/results/input_pair_fingers.txt). Each instance brings an internal gate node, joined to the TOhm input node by the model's gate resistance, and the elimination of many such nodes leaves a rounding error in the input node's diagonal that is comparable with its real conductance. One instance of 100 fingers has one such node and settles. The schematic now holds each half as one instance of ng=100, and the extracted core is simulated through the project's own netlist, in which scripts/merge_fingers.tcl joins parallel fingers of one device into one instance with their widths and junction areas summed.
+
+## Stacked mirror nodes taken as singular
+After the mirrors became series stacks of 10 um devices, a sign-off run with the earlier options found no operating point at rest in the ac bench at tt and fast_hot at 0 C, and the noise bench at fast_hot, 0 C, 1.32 V printed no figure after ngspice reported a singular matrix at an inner node of a diode stack (xdut.xcore.xota.xm4b.n4). The inner nodes of the stacks carry nA, and during gmin stepping their conductance falls below ngspice's default pivot tolerance of 1e-13 S, where the solver refuses the pivot. The options now set pivtol=1e-30, after which tt at 0 C and 1.08 V settled, with gain and upper corner within 0.1 dB and 2 Hz of the long single devices at the same condition.
+
+## Noise figure lost after a transient fallback
+The noise bench at fast_hot, 0 C, 1.08 V printed an empty noise_uvrms and an error in a sign-off run. The settle step's first operating point had fallen back to a transient, which shifted the numbering of ngspice's plots, so `setplot noise2` chose the spectral densities instead of the integrated noise. The noise benches now read the integrated noise from the current plot right after the noise analysis.
