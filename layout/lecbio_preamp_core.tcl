@@ -154,6 +154,11 @@ proc unit_row {name type y w l nf drain gate rail} {
     via via1 [expr {$end + 1.2}] $cy
     hwire $cy [expr {$end + 1.2}] $railx
     via via2 $railx $cy
+
+    # a dummy has every finger shorted, so that LVS drops it
+    if {$drain eq $rail && $gate eq $rail} {
+        rect metal1 $left [expr {$cy - 0.15}] $end [expr {$cy + 0.15}]
+    }
     return $dev
 }
 
@@ -166,8 +171,8 @@ foreach net {VSS VDD VG VREF} {
 }
 
 # NMOS mirror units
-# Each unit is one device of fifteen fingers with no contact between them but
-# at the ends, which extracts as the series chain of the schematic.
+# Each unit is one device of fifteen fingers whose inner contacts carry only
+# their own Metal1, so it extracts as the series chain of the schematic.
 set nrows {
     {XM3DUMMY VSS VSS} {XM3A DP DP} {XM4A DM DM} {XM4B DM DM} {XM3B DP DP} {XM3C DP DP} {XM4C DM DM}
     {XM4D DM DM} {XM3D DP DP} {XM3E DP DP} {XM4E DM DM} {XM4DUMMY VSS VSS}
@@ -687,6 +692,7 @@ rect metal6 [expr {2 * $xc - 18.0}] $bus_y0 [expr {2 * $xc - 15.0}] $bus_y1
 set array_top [unit_y 17]
 set drop_y [expr {($nm_low + $nm_high) / 2.0}]
 rect metal4 0.0 0.0 [expr {2 * $xc}] [expr {$array_top - 0.6}]
+via via3 $trunk(VSS) 50.0
 foreach x [list $nm_x $np_x] {
     box values [format %.3fum [expr {$x - 2.0}]] [format %.3fum [expr {$drop_y - 2.0}]] \
         [format %.3fum [expr {$x + 2.0}]] [format %.3fum [expr {$drop_y + 2.0}]]
