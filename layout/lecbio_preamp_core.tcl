@@ -52,8 +52,10 @@ proc label_at {name layer x y} {
 # Returns a dict with the centre, size, finger pitch and gate contact offset.
 proc device {name type x y w l nf args} {
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    # With vias on the contacts, the generator's gate bridge comes too close
+    # to them on Metal2, so fingered devices take their vias from the caller.
     set extra {}
-    if {$nf > 1} {set extra {conn_gates 1}}
+    if {$nf > 1} {set extra {conn_gates 1 viasrc 0 viadrn 0}}
     magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$extra {*}$args
     select cell $name
     lassign [box values] x0 y0 x1 y1
@@ -132,15 +134,24 @@ proc channel_height {nets} {
 # single-finger pins, jogged out on Metal1 so that stubs clear the gate
 proc jog {x y dir} {
     set end [expr {$x + $dir * 0.75}]
-    rect metal1 [expr {min($x, $end) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $end) + 0.15}] [expr {$y + 0.15}]
-    via via1 $end $y
+    set inner [expr {$x - $dir * 0.08}]
+    set outer [expr {$end + $dir * 0.15}]
+    rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.15}] [expr {max($inner, $outer)}] [expr {$y + 0.15}]
+    lift $end $y
     return $end
+}
+
+# Metal1 up to Metal3, with enough Metal2 for its minimum area
+proc lift {x y} {
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.28}] [expr {$x + 0.15}] [expr {$y + 0.28}]
+    via via2 $x $y
 }
 
 # mirror unit row: drain at the left end, source at the right, gate strip on top
 proc unit_row {name type y w l nf drain gate rail} {
     global trunk right
-    set dev [device $name $type 52.0 $y $w $l $nf viasrc 0 viadrn 0]
+    set dev [device $name $type 52.0 $y $w $l $nf]
     set cy [dict get $dev cy]
     set left [sdx $dev 0]
     set end [sdx $dev $nf]
@@ -273,7 +284,7 @@ foreach {name type x w l pins} {
     foreach net $pins {reach xs $net [expr {[dict get $dev x1] + 1.0}]}
 }
 rect metal1 53.0 [expr {$tap_y - 0.15}] 54.2 [expr {$tap_y + 0.15}]
-via via1 53.2 $tap_y
+lift 53.2 $tap_y
 stub 53.2 $tap_y [dict get $tracks VSS]
 reach xs VSS 53.2
 draw_tracks $tracks $xs
@@ -335,6 +346,7 @@ foreach row $layout_rows {
         }
         for {set k 0} {$k <= 25} {incr k} {
             set x [sdx $dev $k]
+            lift $x $cy
             if {$k % 2 == 0} {
                 stub $x $cy [dict get $signal $drain]
             } else {
@@ -384,10 +396,10 @@ foreach {name x flip drain gate_pin source well} {
     set dev [small_device $name sg13_hv_pmos $x $y 0.3 10 [list $drain $gate_pin $source] $tracks $flip]
     dict with dev {}
     set tap_y [expr {$y0 - 1.2}]
-    rect nwell $x0 [expr {$tap_y - 0.8}] $x1 $y1
+    rect nwell $x0 [expr {$tap_y - 1.0}] $x1 $y1
     ntap [expr {$x0 + 1.0}] [expr {$tap_y - 0.15}] [expr {$x1 - 1.0}] [expr {$tap_y + 0.15}] hvnsc
     set tie_x [expr {$cx - 2.5}]
-    via via1 $tie_x $tap_y
+    lift $tie_x $tap_y
     stub $tie_x $tap_y [dict get $tracks $well]
     if {$flip} {set side right_xs} else {set side left_xs}
     foreach net [list $drain $gate_pin $source $well] {
@@ -439,14 +451,14 @@ foreach {dev drain source gate gate_tracks supply_tracks drain_tracks} [list \
     set gate_y [expr {$cy + $gate * [dict get $dev gate]}]
     for {set k 0} {$k <= 12} {incr k} {
         set x [sdx $dev $k]
+        lift $x $cy
         if {$k % 2 == 0} {
             stub $x $cy [dict get $drain_tracks $drain]
         } elseif {$source eq "VDD"} {
             # sources of the upper half meet the well tie on Metal1
             via via2 $x $cy
             vwire $x $cy $tap_high
-            via via2 $x $tap_high
-            via via1 $x $tap_high
+            lift $x $tap_high
         } else {
             stub $x $cy [dict get $supply_tracks $source]
         }
@@ -490,6 +502,7 @@ foreach {name x drain source well x0 x1} {
     set cy [dict get $dev cy]
     for {set k 0} {$k <= 5} {incr k} {
         set net [expr {$k % 2 == 0 ? $drain : $source}]
+        lift [sdx $dev $k] $cy
         stub [sdx $dev $k] $cy [dict get $tracks $net]
         reach xs $net [expr {$x1 + 1.0}]
     }
@@ -501,11 +514,11 @@ foreach {name x drain source well x0 x1} {
 }
 # wells and their ties
 foreach {x0 x1 net kind} {54.5 68.5 VDD nsc 73.5 80.0 VDD hvnsc 84.5 111.5 VREF hvnsc 113.5 140.5 FB hvnsc} {
-    rect nwell $x0 [expr {$tap_y - 0.8}] $x1 [expr {$y + 10.9}]
+    rect nwell $x0 [expr {$tap_y - 1.0}] $x1 [expr {$y + 10.9}]
     ntap [expr {$x0 + 1.0}] [expr {$tap_y - 0.15}] [expr {$x1 - 1.6}] [expr {$tap_y + 0.15}] $kind
     set tie_x [expr {$x1 - 1.2}]
     rect metal1 [expr {$x1 - 1.7}] [expr {$tap_y - 0.15}] $tie_x [expr {$tap_y + 0.15}]
-    via via1 $tie_x $tap_y
+    lift $tie_x $tap_y
     stub $tie_x $tap_y [dict get $tracks $net]
     reach xs $net [expr {$x1 + 1.0}]
 }
@@ -591,7 +604,10 @@ proc bridge {x0 y0 x1 y1 {tie 0} {top 1}} {
     if {$tie} {
         lassign $step sx sy
         via via5 [expr {$gx - $sx}] [expr {$gy - $sy}]
-        via via4 [expr {$gx + $sx}] [expr {$gy + $sy}]
+        set vx [expr {$gx + $sx}]
+        set vy [expr {$gy + $sy}]
+        rect metal4 [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$vx + 0.3}] [expr {$vy + 0.3}]
+        via via4 $vx $vy
     }
 }
 
@@ -691,7 +707,13 @@ rect metal6 [expr {2 * $xc - 18.0}] $bus_y0 [expr {2 * $xc - 15.0}] $bus_y1
 # shield. The free room beside both descents is kept for a settling switch.
 set array_top [unit_y 17]
 set drop_y [expr {($nm_low + $nm_high) / 2.0}]
-rect metal4 0.0 0.0 [expr {2 * $xc}] [expr {$array_top - 0.6}]
+# Metal4 wider than 30 um needs slits, so the shield is one strip a row of
+# units, with the slits under the gaps between rows.
+for {set grid_row 0} {$grid_row < 17} {incr grid_row} {
+    rect metal4 0.0 [unit_y $grid_row] [expr {2 * $xc}] [expr {[unit_y $grid_row] + $size}]
+}
+rect metal4 0.0 0.0 $size [expr {$array_top - 0.6}]
+rect metal4 $ring_right 0.0 [expr {2 * $xc}] [expr {$array_top - 0.6}]
 via via3 $trunk(VSS) 50.0
 foreach x [list $nm_x $np_x] {
     box values [format %.3fum [expr {$x - 2.0}]] [format %.3fum [expr {$drop_y - 2.0}]] \
@@ -714,6 +736,7 @@ via via5 $fb_x $fb_y
 via via4 $fb_x $fb_y
 rect metal4 [expr {$fb_x - 0.3}] [expr {$fb_y - 0.3}] [expr {$fb_x + 0.3}] [expr {$fb_y + 0.3}]
 via via3 $fb_x $fb_y
+rect metal3 [expr {$fb_x - 0.3}] [expr {$fb_y - 0.3}] [expr {$fb_x + 0.3}] [expr {$fb_y + 0.3}]
 via via2 $fb_x $fb_y
 to_trunk FB $fb_y $fb_x
 via via6 $gnd_x $mid_y
