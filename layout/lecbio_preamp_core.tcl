@@ -4,7 +4,9 @@
 # bottom plates by a Metal4 plane on VSS. Inside the amplifier, wires run
 # horizontal on Metal2 and vertical on Metal3.
 
+# start from an empty folder, since load would take up an earlier run's cell
 set out build/layout
+file delete -force $out
 file mkdir $out
 cd $out
 load lecbio_preamp_core
