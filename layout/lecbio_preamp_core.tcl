@@ -54,10 +54,10 @@ proc label_at {name layer x y} {
 # Returns a dict with the centre, size, finger pitch and gate contact offset.
 proc device {name type x y w l nf args} {
     box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    # With vias on the contacts, the generator's gate bridge comes too close
-    # to them on Metal2, so fingered devices take their vias from the caller.
-    set extra {}
-    if {$nf > 1} {set extra {conn_gates 1 viasrc 0 viadrn 0}}
+    # The generator's vias on the contacts come too close to its gate bridge
+    # and leave too little Metal2 on narrow devices, so the script adds its own.
+    set extra {viasrc 0 viadrn 0}
+    if {$nf > 1} {lappend extra conn_gates 1}
     magic::gencell sg13g2::$type $name w $w l $l nf $nf {*}$extra {*}$args
     select cell $name
     lassign [box values] x0 y0 x1 y1
