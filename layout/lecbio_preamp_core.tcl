@@ -297,7 +297,11 @@ set y [expr {$y + 11.3 + [channel_height $nets]}]
 # pattern of two columns and four rows, in one NWell on TAIL.
 puts "preamp layout: input pair, 200 fingers"
 set xc 113.1
-set pair_nets {DP DM NP NM}
+# Track order sets how each input node couples to the two drains. These two
+# orders, the second above the top row, leave NM and NP within 1 fF in the
+# extraction.
+set pair_nets {NP DM DP NM}
+set pair_nets_top {NM DP DM NP}
 set pair_x0 [expr {$xc - 48.54 - 1.5}]
 set pair_x1 [expr {$xc + 48.54 + 1.5}]
 set pair_bottom $y
@@ -326,7 +330,7 @@ foreach row $layout_rows {
         set above [dict create TAIL $tail_y]
         set y [expr {$y + 2.4}]
     } else {
-        set above [channel [expr {$y + 0.2}] $pair_nets]
+        set above [channel [expr {$y + 0.2}] [expr {$row_index == 3 ? $pair_nets_top : $pair_nets}]]
         lappend pair_tracks $above
         set y [expr {$y + [channel_height $pair_nets] + 0.4}]
     }
