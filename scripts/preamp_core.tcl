@@ -75,13 +75,6 @@ XRp NP VREF VG VREF lecbio_pseudores
 * amplifier
 Xota VDD VSS NP NM OUT @OTA_PORTS@ lecbio_ota_pre
 
-* estimated wire loads
-* the two input nodes get equal loads because their imbalance sets the CMRR
-XWn NM VSS cparasitic c=40f
-XWp NP VSS cparasitic c=40f
-XWo OUT VSS cparasitic c=60f
-XWg GFB VSS cparasitic c=2f
-XWm MIDN VREF cparasitic c=0.5f
 .ends lecbio_preamp_core
 }
 

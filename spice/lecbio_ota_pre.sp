@@ -109,12 +109,4 @@ XS3 PSW MODE_INV PD VDD sg13_lv_pmos w=0.15u l=1u
 XS4 PSW MODE_BUF PD VSS sg13_lv_nmos w=0.15u l=1u
 XS5 PSW MODE_BUF VDD VDD sg13_hv_pmos w=0.3u l=1u
 
-* wire loads
-XC1 OUT VSS cparasitic c=50f
-XC2 PLUS VSS cparasitic c=20f
-XC3 MINUS VSS cparasitic c=20f
-XC4 TAIL VSS cparasitic c=20f
-XC5 DP VSS cparasitic c=10f
-XC6 DM VSS cparasitic c=10f
-XC7 PD VSS cparasitic c=10f
 .ends lecbio_ota_pre
