@@ -5,8 +5,11 @@ BENCHES := ac noise cmrr power tran loop tune
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CORNER ?= tt
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build netlist test tests signoff runs clean
+.PHONY: all build netlist layout layout-png test tests signoff runs clean
 
 # whole front end at one corner
 all: build
@@ -15,12 +18,24 @@ all: build
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done
 
-# generated netlists, built from source
-build: build/gen/lecbio_preamp_core.sp
+# generated netlists and the drawn core, built from source
+build: build/gen/lecbio_preamp_core.sp layout
 
 build/gen/lecbio_preamp_core.sp: scripts/preamp_core.tcl
 	@mkdir -p build/gen
 	$(TCLSH) scripts/preamp_core.tcl $@
+
+# drawn preamp core, from the kit's device generators
+layout: build/layout/lecbio_preamp_core.gds
+
+build/layout/lecbio_preamp_core.gds: layout/lecbio_preamp_core.tcl
+	@test -f $(MAGICRC) || { echo "layout: no Magic setup at $(MAGICRC), set PDK_ROOT"; exit 1; }
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lecbio_preamp_core.tcl < /dev/null
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# picture of the drawn core for the documentation
+layout-png: build/layout/lecbio_preamp_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/layout.png
 
 # renew the committed netlist after a change to its writer
 netlist:

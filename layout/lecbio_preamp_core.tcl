@@ -1,13 +1,19 @@
 # Preamp core layout
 
 # The capacitor arrays lie over the amplifier, which is shielded from their
-# bottom plates by a Metal4 plane on VSS. Inside the amplifier, wires run
+# bottom plates by slotted Metal4 on VSS. Inside the amplifier, wires run
 # horizontal on Metal2 and vertical on Metal3.
 
-# start from an empty folder, since load would take up an earlier run's cell
+# The whole drawing runs under catch, so that a Tcl error ends Magic with a
+# non-zero code instead of an idle prompt.
+set failed [catch {
+
+# clear earlier cells, since load would take up an earlier run's cell
 set out build/layout
-file delete -force $out
 file mkdir $out
+foreach old [glob -nocomplain -directory $out *.mag *.ext] {
+    file delete $old
+}
 cd $out
 load lecbio_preamp_core
 snap internal
@@ -774,6 +780,13 @@ foreach net {VDD VSS OUT FB VREF VG MODE_BUF MODE_INV VTAIL VCASN VCASP} {
 select top cell
 puts "preamp layout: [box width] by [box height] um"
 writeall force
-gds write lecbio_preamp_core.gds
+gds write lecbio_preamp_core.gds.tmp
+file rename -force lecbio_preamp_core.gds.tmp lecbio_preamp_core.gds
 puts "preamp layout: wrote $out/lecbio_preamp_core.gds"
+
+} message]
+if {$failed} {
+    puts stderr "preamp layout: $message"
+    exit 1
+}
 quit -noprompt
