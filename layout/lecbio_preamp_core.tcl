@@ -16,6 +16,7 @@ foreach old [glob -nocomplain -directory $out *.mag *.ext] {
 }
 cd $out
 load lecbio_preamp_core
+catch {cellname delete "(UNNAMED)"}
 snap internal
 box values 0 0 0 0
 
@@ -106,7 +107,7 @@ foreach net $spine_nets {
     set trunk($net) [expr {23.0 + 0.8 * $index}]
     incr index
 }
-foreach net {VSS VDD VG VREF} x {216.0 217.0 218.0 219.0} {
+foreach net {VSS VDD VG VREF} x {221.0 222.0 223.0 224.0} {
     set right($net) $x
 }
 set top_y 0.0
