@@ -1,9 +1,5 @@
 # Preamp core layout
 
-# The capacitor arrays lie over the amplifier, which is shielded from their
-# bottom plates by slotted Metal4 on VSS. Inside the amplifier, wires run
-# horizontal on Metal2 and vertical on Metal3.
-
 # The whole drawing runs under catch, so that a Tcl error ends Magic with a
 # non-zero code instead of an idle prompt.
 set failed [catch {
@@ -98,8 +94,8 @@ proc ntap {x0 y0 x1 y1 {kind nsc}} {
 }
 
 # net trunks
-# Vertical Metal3 trunks on the left carry every amplifier net; a few rails
-# repeat on the right and join the left ones along the bottom.
+# Inside the amplifier, wires run horizontal on Metal2 and vertical on Metal3.
+# Trunks on the left carry every net, and four rails repeat on the right.
 set spine_nets {VSS VDD OUT FB VREF VG MODE_BUF MODE_INV VTAIL VCASN VCASP
     DP DM NX NY NSW PD PX PSW TAIL SHIFT GFB}
 set index 0
@@ -222,7 +218,7 @@ to_right VSS [expr {$y + 1.1}] 209.2
 set y [expr {$y + 3.0}]
 
 # single-finger device with its pins stubbed up to a channel
-# pins is a list of drain gate source nets; flip puts the drain on the right
+# Pins are the drain, gate and source nets. Flip puts the drain on the right.
 proc small_device {name type x y w l pins tracks {flip 0}} {
     set dev [device $name $type $x $y $w $l 1]
     if {$flip} {
@@ -233,10 +229,10 @@ proc small_device {name type x y w l pins tracks {flip 0}} {
     dict with dev {}
     set side [expr {$flip ? 1 : -1}]
     lassign $pins drain gate_net source
-    set dx [jog [expr {$cx + $side * $pitch / 2.0}] $cy $side]
-    set sx [jog [expr {$cx - $side * $pitch / 2.0}] $cy [expr {-$side}]]
-    stub $dx $cy [dict get $tracks $drain]
-    stub $sx $cy [dict get $tracks $source]
+    set drain_x [jog [expr {$cx + $side * $pitch / 2.0}] $cy $side]
+    set source_x [jog [expr {$cx - $side * $pitch / 2.0}] $cy [expr {-$side}]]
+    stub $drain_x $cy [dict get $tracks $drain]
+    stub $source_x $cy [dict get $tracks $source]
     stub $cx [expr {$cy + $gate}] [dict get $tracks $gate_net]
     return $dev
 }
@@ -253,11 +249,11 @@ proc reach {tracks_var net x} {
 }
 
 # draw tracks from the left trunks to the farthest stub
-proc draw_tracks {tracks xs} {
+proc draw_tracks {tracks extent} {
     global trunk
     dict for {net y} $tracks {
-        if {![dict exists $xs $net]} continue
-        lassign [dict get $xs $net] lo hi
+        if {![dict exists $extent $net]} continue
+        lassign [dict get $extent $net] lo hi
         if {[info exists trunk($net)]} {
             to_trunk $net $y $hi
         } else {
@@ -274,7 +270,7 @@ set y [expr {$y + 1.8}]
 set nets {OUT VCASN NX PD NY NSW MODE_BUF DP PSW MODE_INV VSS SHIFT GFB}
 set tracks [channel [expr {$y + 11.3}] $nets]
 set row_cy [expr {$y + 5.37}]
-set xs [dict create]
+set extent [dict create]
 foreach {name type x w l pins} {
     XM7 sg13_lv_nmos 56.0 10 2 {OUT VCASN NX}
     XM9 sg13_lv_nmos 64.0 10 2 {PD VCASN NY}
@@ -290,13 +286,13 @@ foreach {name type x w l pins} {
     select cell probe
     delete
     set dev [small_device $name $type $x [expr {$row_cy - $height / 2.0}] $w $l $pins $tracks]
-    foreach net $pins {reach xs $net [expr {[dict get $dev x1] + 1.0}]}
+    foreach net $pins {reach extent $net [expr {[dict get $dev x1] + 1.0}]}
 }
 rect metal1 53.0 [expr {$tap_y - 0.15}] 54.2 [expr {$tap_y + 0.15}]
 lift 53.2 $tap_y
 stub 53.2 $tap_y [dict get $tracks VSS]
-reach xs VSS 53.2
-draw_tracks $tracks $xs
+reach extent VSS 53.2
+draw_tracks $tracks $extent
 set y [expr {$y + 11.3 + [channel_height $nets]}]
 
 # input pair
@@ -327,7 +323,7 @@ foreach row $layout_rows {
         lappend devs [list $r [device XP${row_index}$column sg13_hv_pmos $x $y 10 1.5 25]]
     }
     set y [expr {$y + 11.24}]
-    # channel above this row: signal tracks after rows 1 and 3, TAIL after rows 0 and 2
+    # channel above this row
     if {$row_index % 2 == 0} {
         set tail_y [expr {$y + 1.2}]
         ntap [expr {$pair_x0 + 0.5}] [expr {$tail_y - 0.15}] [expr {$pair_x1 - 0.5}] [expr {$tail_y + 0.15}] hvnsc
@@ -487,14 +483,14 @@ hwire [dict get $mid TMID] [expr {$tail_x}] [expr {$tail_x + 101.0}]
 set y [expr {[dict get $high VTAIL] + 1.5}]
 
 # PMOS cascode, gate-line switches and level-shift replicas
-# Four NWells: VDD for the thin devices, VDD for XS5, VREF for XLA, FB for XLB.
+# Four NWells, on VDD for the thin devices, VDD for XS5, VREF for XLA and FB for XLB.
 puts "preamp layout: PMOS row"
 set y [expr {$y + 2.5}]
 set tap_y [expr {$y - 1.2}]
 set nets {OUT VCASP PX PSW MODE_INV PD MODE_BUF VDD SHIFT VG VREF GFB FB}
 set tracks [channel [expr {$y + 11.3}] $nets]
 set row_cy [expr {$y + 5.37}]
-set xs [dict create]
+set extent [dict create]
 foreach {name type x w l pins} {
     XM13 sg13_lv_pmos 56.0 10 2 {OUT VCASP PX}
     XS3 sg13_lv_pmos 63.0 0.15 1 {PSW MODE_INV PD}
@@ -505,7 +501,7 @@ foreach {name type x w l pins} {
     select cell probe
     delete
     set dev [small_device $name $type $x [expr {$row_cy - $height / 2.0}] $w $l $pins $tracks]
-    foreach net $pins {reach xs $net [expr {[dict get $dev x1] + 1.0}]}
+    foreach net $pins {reach extent $net [expr {[dict get $dev x1] + 1.0}]}
 }
 foreach {name x drain source well x0 x1} {
     XLA 86.0 SHIFT VREF VREF 85.0 111.0
@@ -517,13 +513,13 @@ foreach {name x drain source well x0 x1} {
         set net [expr {$k % 2 == 0 ? $drain : $source}]
         lift [sdx $dev $k] $cy
         stub [sdx $dev $k] $cy [dict get $tracks $net]
-        reach xs $net [expr {$x1 + 1.0}]
+        reach extent $net [expr {$x1 + 1.0}]
     }
     set gate_net [expr {$name eq "XLA" ? "VG" : "GFB"}]
     foreach k {0 2 4} {
         stub [expr {[sdx $dev $k] + 2.19}] [expr {$cy + [dict get $dev gate]}] [dict get $tracks $gate_net]
     }
-    reach xs $gate_net [expr {$x1 + 1.0}]
+    reach extent $gate_net [expr {$x1 + 1.0}]
 }
 # wells and their ties
 foreach {x0 x1 net kind} {54.5 68.5 VDD nsc 73.5 80.0 VDD hvnsc 84.5 111.5 VREF hvnsc 113.5 140.5 FB hvnsc} {
@@ -533,9 +529,9 @@ foreach {x0 x1 net kind} {54.5 68.5 VDD nsc 73.5 80.0 VDD hvnsc 84.5 111.5 VREF 
     rect metal1 [expr {$x1 - 1.7}] [expr {$tap_y - 0.15}] $tie_x [expr {$tap_y + 0.15}]
     lift $tie_x $tap_y
     stub $tie_x $tap_y [dict get $tracks $net]
-    reach xs $net [expr {$x1 + 1.0}]
+    reach extent $net [expr {$x1 + 1.0}]
 }
-draw_tracks $tracks $xs
+draw_tracks $tracks $extent
 set y [expr {$y + 11.3 + [channel_height $nets] + 0.5}]
 
 # PMOS mirror units, nine fingers in series each
@@ -568,7 +564,8 @@ set y [expr {$y + 2.5}]
 set top_y $y
 
 # capacitor array over the amplifier
-# Rows run left for C_in on INP and NM (A) and right for INN and NP (B), so
+# The array lies over the amplifier, shielded from its bottom plates by Metal4
+# on VSS. Rows run left for C_in on INP and NM (A) and right for INN and NP (B), so
 # that each row's plates join on TopMetal1 and Metal5 without crossing. Rows
 # interleave in a common centroid, C_f sits in the middle row and a ring of
 # dummy units with both plates on VSS closes the array. Inner dummies fill the
@@ -717,7 +714,8 @@ rect metal6 [expr {2 * $xc - 18.0}] $bus_y0 [expr {2 * $xc - 15.0}] $bus_y1
 
 # input nodes down to the amplifier
 # NM and NP leave their buses at the same height, through equal holes in the
-# shield. The free room beside both descents is kept for a settling switch.
+# shield. Beside both descents, 10 um of width over the height of the input
+# pair stay free for a settling switch.
 set array_top [unit_y 17]
 set drop_y [expr {($nm_low + $nm_high) / 2.0}]
 # Metal4 wider than 30 um needs slits, so the shield is one strip a row of
