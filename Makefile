@@ -9,7 +9,7 @@ MAGIC ?= magic
 PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all build netlist layout layout-png test tests signoff runs clean
+.PHONY: all build netlist layout extract layout-png test tests signoff runs clean
 
 # whole front end at one corner
 all: build
@@ -19,7 +19,7 @@ all: build
 	done
 
 # generated netlists and the drawn core, built from source
-build: build/gen/lecbio_preamp_core.sp layout
+build: build/gen/lecbio_preamp_core.sp layout extract
 
 build/gen/lecbio_preamp_core.sp: scripts/preamp_core.tcl
 	@mkdir -p build/gen
@@ -32,6 +32,18 @@ build/layout/lecbio_preamp_core.gds: layout/lecbio_preamp_core.tcl
 	@test -f $(MAGICRC) || { echo "layout: no Magic setup at $(MAGICRC), set PDK_ROOT"; exit 1; }
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lecbio_preamp_core.tcl < /dev/null
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# extracted core with each device's fingers merged
+# Magic's own extraction is taken with merged set empty, and the sign-off simulates the merged copy.
+extract: build/merged/lecbio_preamp_core.spice
+
+build/merged/lecbio_preamp_core.spice: build/layout/lecbio_preamp_core.gds scripts/merge_fingers.tcl \
+		spice/lecbio_preamp_core.sp spice/lecbio_ota_pre.sp spice/lecbio_pseudores.sp
+	@mkdir -p build/merged
+	@status=0; $(SIGNOFF) extract signoff/lecbio_preamp_core.toml lecbio_preamp_core -D merged= \
+		> build/merged/extract.log 2>&1 || status=$$?; cat build/merged/extract.log; \
+		if [ $$status -ne 0 ] || grep -q '^FAIL' build/merged/extract.log; then echo "extract: failed"; exit 1; fi
+	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lecbio_preamp_core.spice $@
 
 # picture of the drawn core for the documentation
 layout-png: build/layout/lecbio_preamp_core.gds

@@ -1,6 +1,7 @@
 * Front-end test fixture
 
-* blocks above the leaf cells
+* blocks above the leaf cells, and the pseudo-resistor that stage 2 takes
+.include spice/lecbio_pseudores.sp
 .include spice/lecbio_stage2.sp
 .include spice/lecbio_frontend.sp
 

@@ -1,6 +1,7 @@
 lecbio loop gains
 
 * the blocks are wired as in lecbio_frontend, with a probe at each feedback return
+.include spice/lecbio_pseudores.sp
 .include spice/lecbio_stage2.sp
 
 * supply, reference and pins

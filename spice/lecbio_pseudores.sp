@@ -6,6 +6,4 @@
 XM1 A VG MID VW sg13_hv_pmos w=0.3u l=10u ng=1   $ minimum width, least junction leakage
 XM2 B VG MID VW sg13_hv_pmos w=0.3u l=10u ng=1   $ long, so the bias replica is a shorter copy
 
-* wire load
-XCMID MID VW cparasitic c=0.5f
 .ends lecbio_pseudores
