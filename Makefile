@@ -25,8 +25,9 @@ build/gen/lecbio_preamp_core.sp: scripts/preamp_core.tcl
 	@mkdir -p build/gen
 	$(TCLSH) scripts/preamp_core.tcl $@
 
-# drawn preamp core, from the kit's device generators
+# drawn preamp core, from the kit's device generators, with its margins to two kit rules
 layout: build/layout/lecbio_preamp_core.gds
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/lecbio_preamp_core.gds lecbio_preamp_core
 
 build/layout/lecbio_preamp_core.gds: layout/lecbio_preamp_core.tcl
 	@test -f $(MAGICRC) || { echo "layout: no Magic setup at $(MAGICRC), set PDK_ROOT"; exit 1; }
@@ -44,6 +45,7 @@ build/merged/lecbio_preamp_core.spice: build/layout/lecbio_preamp_core.gds scrip
 		> build/merged/extract.log 2>&1 || status=$$?; cat build/merged/extract.log; \
 		if [ $$status -ne 0 ] || grep -q '^FAIL' build/merged/extract.log; then echo "extract: failed"; exit 1; fi
 	$(TCLSH) scripts/merge_fingers.tcl build/extracted/lecbio_preamp_core.spice $@
+	$(TCLSH) scripts/node_caps.tcl $@ nm np | grep -E '_ff ='
 
 # picture of the drawn core for the documentation
 layout-png: build/layout/lecbio_preamp_core.gds

@@ -32,7 +32,7 @@ XLib2 ib2 ib2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=2
 Xcore vdd 0 inp inn vpre vpre vref vg1 mode_buf mode_inv vtail vcasn vcasp lecbio_preamp_core
 
 * next stage as load, C_Lx and the 16 pF input of stage 2 to its virtual ground
-XCL vpre 0 cap_cmim w=36.5u l=36.5u
+XCL vpre 0 cap_cmim w=19.8u l=19.8u
 XCI1 vpre 0 cap_cmim w=51.6u l=51.6u
 XCI2 vpre 0 cap_cmim w=51.6u l=51.6u
 XCI3 vpre 0 cap_cmim w=51.6u l=51.6u

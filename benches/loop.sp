@@ -20,7 +20,7 @@ Cen 0 inn 47n
 Xbias vdd 0 iref mode vref vcm ipr ib2 mode_buf mode_inv vtail vcasn vcasp lecbio_bias
 Xprbias vdd 0 vctrl vref vcm ipr vg1 vg2 lecbio_prbias
 Xcore vdd 0 inp inn vpre pre_fb vref vg1 mode_buf mode_inv vtail vcasn vcasp lecbio_preamp_core
-XCL vpre 0 cap_cmim w=36.5u l=36.5u
+XCL vpre 0 cap_cmim w=19.8u l=19.8u
 Xstage2 vdd 0 vpre out out_fb vcm vg2 ib2 lecbio_stage2
 XWpre vpre 0 cparasitic c=50f
 XWout out 0 cparasitic c=50f

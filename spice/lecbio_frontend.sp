@@ -10,7 +10,7 @@ Xcore VDD VSS INP INN VPRE VPRE VREF VG1 MODE_BUF MODE_INV VTAIL VCASN VCASP lec
 
 * preamp load C_Lx
 * 2 pF with the 16 pF of stage 2 puts the upper corner at the geometric centre of each window
-XCL VPRE VSS cap_cmim w=36.5u l=36.5u
+XCL VPRE VSS cap_cmim w=19.8u l=19.8u
 
 * second stage
 Xstage2 VDD VSS VPRE OUT OUT VCM VG2 IB2 lecbio_stage2
