@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CORNER ?= tt
 
-.PHONY: all build netlist test tests signoff runs clean
+.PHONY: all build netlist test tests signoff runs crossings mismatch clean
 
 # whole front end at one corner
 all: build
@@ -76,6 +76,86 @@ runs:
 	    done; \
 	    mv $$out.tmp $$out; \
 	done; \
+	exit $$status
+
+# block runs at the crossings of the specification's ranges, outside CI
+# The front end's ac bench runs beside the block benches, each stream one run at a time.
+CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_BLOCKS := ota_pre_op pseudores_gmin miller_ol stage2_ac
+
+crossings:
+	@mkdir -p build/crossings doc/runs/results
+	@run_crossings() { \
+	    failed=0; \
+	    for bench in "$$@"; do \
+	        for corner in $(CROSSINGS); do \
+	            log=build/crossings/$$bench.$$corner.txt; \
+	            echo "== $$bench at $$corner"; \
+	            echo "\$$ signoff sim benches/crossings.toml $$bench --corner $$corner -j 1" > $$log; \
+	            if ! $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner -j 1 >> $$log 2>&1; then \
+	                echo "run failed: $$bench at $$corner"; echo "run failed at $$corner" >> $$log; failed=1; \
+	            fi; \
+	            run=build/signoff/crossings.sim.$$bench/spec/$$bench/$$corner/run.log; \
+	            if [ ! -f $$run ]; then \
+	                echo "run failed: no $$run"; echo "run failed at $$corner, no run log" >> $$log; failed=1; continue; \
+	            fi; \
+	            echo "every figure of $$corner:" >> $$log; \
+	            if ! grep -E '^[A-Za-z][A-Za-z0-9_]* *= *[-+0-9.eE]+' $$run >> $$log; then \
+	                echo "run failed: no figure in $$run"; echo "run failed at $$corner, no figure printed" >> $$log; failed=1; \
+	            fi; \
+	        done; \
+	    done; \
+	    return $$failed; \
+	}; \
+	status=0; \
+	run_crossings ac & front_end=$$!; \
+	run_crossings $(CROSSING_BLOCKS) || status=1; \
+	wait $$front_end || status=1; \
+	out=doc/runs/results/crossings.txt; \
+	echo "Written by make crossings from benches/crossings.toml; schematic." > $$out.tmp; \
+	for bench in $(CROSSING_BLOCKS) ac; do \
+	    for corner in $(CROSSINGS); do cat build/crossings/$$bench.$$corner.txt >> $$out.tmp; done; \
+	done; \
+	mv $$out.tmp $$out; \
+	echo "== written $$out"; \
+	exit $$status
+
+# preamp and output offsets over 30 mismatch samples, outside CI
+MISMATCH_SAMPLES := 30
+
+mismatch:
+	@mkdir -p build/mismatch doc/runs/results
+	@out=doc/runs/results/mismatch.txt; status=0; \
+	echo "Written by make mismatch from benches/blocks/frontend.toml; schematic." > $$out.tmp; \
+	for corner in $(CORNERS); do \
+	    echo "== offset at $$corner, $(MISMATCH_SAMPLES) samples"; \
+	    echo "\$$ signoff sim benches/blocks/frontend.toml offset --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/$$corner" >> $$out.tmp; \
+	    if ! $(SIGNOFF) sim benches/blocks/frontend.toml offset --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/$$corner >> $$out.tmp 2>&1; then \
+	        echo "run failed at $$corner"; echo "run failed at $$corner" >> $$out.tmp; status=1; \
+	    fi; \
+	    echo "every sample of $$corner (sample, preamp_offset_mv, out_offset_mv):" >> $$out.tmp; \
+	    rm -f build/mismatch/$$corner.txt; \
+	    for sample in $$(seq 1 $(MISMATCH_SAMPLES)); do \
+	        run=build/mismatch/$$corner/spec/offset/$${corner}_sample_$$sample/run.log; \
+	        preamp=$$(sed -n 's/^preamp_offset_mv *= *\([-+0-9.eE]*\).*/\1/p' $$run 2>/dev/null); \
+	        output=$$(sed -n 's/^out_offset_mv *= *\([-+0-9.eE]*\).*/\1/p' $$run 2>/dev/null); \
+	        if [ -z "$$preamp" ] || [ -z "$$output" ]; then \
+	            echo "sample $$sample failed at $$corner"; echo "sample $$sample failed, no figure in $$run" >> $$out.tmp; status=1; continue; \
+	        fi; \
+	        echo "$$sample $$preamp $$output" | tee -a build/mismatch/$$corner.txt >> $$out.tmp; \
+	    done; \
+	    if [ -f build/mismatch/$$corner.txt ]; then \
+	        awk -v corner=$$corner ' \
+	            function magnitude(x) { return x < 0 ? -x : x } \
+	            NR == 1 || magnitude($$2) > magnitude(preamp) { preamp = $$2; preamp_sample = $$1 } \
+	            NR == 1 || magnitude($$3) > magnitude(output) { output = $$3; output_sample = $$1 } \
+	            END { printf "worst at %s over %d samples: preamp_offset_mv = %s (sample %s), out_offset_mv = %s (sample %s)\n", \
+	                corner, NR, preamp, preamp_sample, output, output_sample }' \
+	            build/mismatch/$$corner.txt | tee -a $$out.tmp; \
+	    fi; \
+	done; \
+	mv $$out.tmp $$out; \
+	echo "== written $$out"; \
 	exit $$status
 
 clean:

@@ -7,13 +7,13 @@ vss vss 0 0
 * thin-oxide candidate, 120 nA with its well on the source
 vglv glv 0 {vdd/2}
 ilv vdd slv 120n
-xlv dlv glv slv slv sg13_lv_pmos w=1000u l=1.5u ng=40
+xlv dlv glv slv slv sg13_lv_pmos w=1000u l=1.5u ng=100
 vdlv dlv 0 0.3
 
 * thick-oxide candidate, same bias
 vghv ghv 0 {vdd/2}
 ihv vdd shv 120n
-xhv dhv ghv shv shv sg13_hv_pmos w=1000u l=1.5u ng=40
+xhv dhv ghv shv shv sg13_hv_pmos w=1000u l=1.5u ng=100
 vdhv dhv 0 0.3
 
 .control

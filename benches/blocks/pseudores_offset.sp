@@ -4,7 +4,7 @@
 VDD VDD 0 dc {vdd}
 * VREF stand-in, VDD less 0.15 V less the VSG of the preamp input device
 VX VX 0 dc {vdd-0.15}
-XMREF VR0 VR0 VX VX sg13_hv_pmos w=1000u l=1.5u ng=50
+XMREF VR0 VR0 VX VX sg13_hv_pmos w=1000u l=1.5u ng=100
 IREF0 VR0 0 dc 120n
 EREF VR1 0 VR0 0 1
 RREF VR1 VREF 100k

@@ -1,6 +1,6 @@
 # Input device choice
 
-The preamp input nodes are held only by pseudo-resistors of 1.6 TOhm or more, so any gate current of the input pair flows through them and moves the node. You can see the two candidates side by side in benches/blocks/input_device_gate.sp. In that bench each device is 1000 um by 1.5 um in 40 fingers, carries 120 nA with its well on its source, has its gate at VDD/2 and its drain at 0.3 V. The preamp input pair itself now has the same size in 4 fingers, and the bench was not changed with it, so these figures are for 40 fingers. The figures in this note come from the runs recorded in doc/runs/results, written by `make runs`, on the schematic, at tt, slow_cold and fast_hot.
+The preamp input nodes are held only by pseudo-resistors of 1.6 TOhm or more, so any gate current of the input pair flows through them and moves the node. You can see the two candidates side by side in benches/blocks/input_device_gate.sp. In that bench each device is 1000 um by 1.5 um in 40 fingers, carries 120 nA with its well on its source, has its gate at VDD/2 and its drain at 0.3 V. The preamp input pair now has the same size in 100 fingers of 10 um, inside the kit model's range, and the bench now uses 100 fingers as well. The recorded figures below come from the bench's earlier form with 40 fingers of 25 um and were not run again. The figures in this note come from the runs recorded in doc/runs/results, written by `make runs`, on the schematic, at tt, slow_cold and fast_hot.
 
 | Figure | sg13_lv_pmos | sg13_hv_pmos | Run |
 |---|---|---|---|

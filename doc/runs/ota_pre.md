@@ -1,8 +1,10 @@
 # Preamp OTA and bias block runs
 
-The preamp OTA (lecbio_ota_pre) is a current-mirror OTA with an sg13_hv_pmos input pair of 1000 um by 1.5 um in 4 fingers per side, 120 nA per side from a 240 nA PMOS tail. The NMOS mirrors and the PMOS mirror are long-channel units of 24 nA. Each output leg has five units, and MODE enables four of them through their gates, so the mirror ratio is 1 in high mode and 0.2 in low mode. Both output legs are cascoded by weak-inversion devices. The bias block (lecbio_bias) copies every current from IREF through a thick-oxide NMOS mirror and makes VREF from a diode-connected replica of the input device at 46 times its current density.
+The preamp OTA (lecbio_ota_pre) is a current-mirror OTA with an sg13_hv_pmos input pair of 1000 um by 1.5 um in 100 fingers per side, 120 nA per side from a 240 nA PMOS tail. The NMOS mirrors and the PMOS mirror are long-channel units of 24 nA. Each output leg has five units, and MODE enables four of them through their gates, so the mirror ratio is 1 in high mode and 0.2 in low mode. Both output legs are cascoded by weak-inversion devices. The bias block (lecbio_bias) copies every current from IREF through a thick-oxide NMOS mirror and makes VREF from a diode-connected replica of the input device at 46 times its current density.
 
 The figures in this note come from the runs recorded in doc/runs/results, written by `make runs`, on the schematic with estimated wire loads. Each run is `signoff sim benches/blocks/ota_pre.toml BENCH --corner CORNER` at tt, slow_cold and fast_hot. The operating-point and open-loop benches were also run at 0 C, 70 C, 1.08 V and 1.32 V on each corner with `--at temp=0,70 --at vdd=1.08,1.32`. The noise bench was run at the three corners only.
+
+The recorded runs predate the series stacks. Each long mirror device is now a stack of 10 um devices (lecbio_ota_pre_nunit and lecbio_ota_pre_punit, and the diode stacks of lecbio_bias), and benches/blocks/ota_pre_op.sp reads a stack's saturation margin on its top device and a leg's current as the sum of its units. The runs below were not recorded again on the stacked netlist. The note Crossings of the specification's ranges gives this bench's figures on it at the crossings.
 
 ## Ports
 

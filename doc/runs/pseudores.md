@@ -2,6 +2,8 @@
 
 This note gives the block results of lecbio_pseudores and lecbio_prbias. The figures in this note come from the runs recorded in doc/runs/results, written by `make runs`, on the schematic. Each run is `signoff sim benches/blocks/pseudores.toml BENCH --corner CORNER` at tt, slow_cold and fast_hot. The resistance bench was also run at 0 C, 70 C, 1.08 V and 1.32 V on each corner with `--at temp=0,70 --at vdd=1.08,1.32`. In each bench VREF comes from a stand-in (VDD less 0.15 V less the VSG of a 1000 um by 1.5 um sg13_hv_pmos at 120 nA), VCM from VDD/2 through 100 kOhm, and IPR from a 10 nA bench sink. Each gate bias drives two pairs.
 
+The stand-in now has 100 fingers of 10 um, inside the kit model's range, where the recorded runs had 50 fingers of 20 um, and the long devices of lecbio_prbias are now series stacks of 10 um devices. The recorded runs predate both changes and were not run again. The note Crossings of the specification's ranges gives the pseudo-resistance on the stacked netlist at the crossings.
+
 ## Ports
 
 | Block | Port | Direction | What it needs |
