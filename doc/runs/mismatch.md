@@ -12,7 +12,7 @@ benches/blocks/offset.sp takes the operating point of the whole front end with t
 | slow_cold | 29 of 30 | -1.26 (sample 20) | -0.38, 0.29 | -18.1 (sample 26) | -0.1, 7.0 |
 | fast_hot | 30 of 30 | -3.44 (sample 20) | -2.14, 0.40 | -52.9 (sample 26) | 5.8, 18.2 |
 
-Sample 28 at slow_cold did not come to rest. At each of the five gmin stepping factors of the settle step, gmin and source stepping failed and the transient fallback left the input nodes off their rest, so the deck stopped with "no operating point at rest". That sample has no figure, and `make mismatch` records the run as failed and exits with an error. Six other samples at slow_cold settled only at a later stepping factor. Two runs of the target gave the same figures to the last digit.
+Sample 28 at slow_cold did not come to rest. At each of the five gmin stepping factors of the settle step, gmin and source stepping failed and the point that the transient fallback reached failed the settle step's test of the input and stage-2 nodes, so the deck stopped with "no operating point at rest". That sample has no figure, and `make mismatch` records the run as failed and exits with an error. Six other samples at slow_cold settled only at a later stepping factor. Two runs of the target gave the same figures to the last digit.
 
 The OUT offset spreads twice as wide at fast_hot as at the other corners, and the worst sample there, -52.9 mV, misses the front end architecture's budget of 30 mV for OUT's DC level (Budgets) by 22.9 mV. tt and slow_cold stay within it.
 
