@@ -8,9 +8,11 @@ benches/blocks/offset.sp takes the operating point of the whole front end with t
 
 | Corner | Samples settled | Preamp offset, worst (mV) | Preamp offset, mean and sigma (mV) | OUT offset, worst (mV) | OUT offset, mean and sigma (mV) |
 |---|---|---|---|---|---|
-| tt | 30 of 30 | -1.40 (sample 20) | -0.73, 0.25 | -26.2 (sample 26) | -1.1, 8.9 |
-| slow_cold | 29 of 30 | -1.26 (sample 20) | -0.38, 0.29 | -18.1 (sample 26) | -0.1, 7.0 |
-| fast_hot | 30 of 30 | -3.44 (sample 20) | -2.14, 0.40 | -52.9 (sample 26) | 5.8, 18.2 |
+| tt | 30 of 30 | -1.40 (sample 20) | -0.73, 0.26 | -26.2 (sample 26) | -1.1, 9.1 |
+| slow_cold | 29 of 30 | -1.26 (sample 20) | -0.38, 0.29 | -18.1 (sample 26) | -0.1, 7.1 |
+| fast_hot | 30 of 30 | -3.44 (sample 20) | -2.14, 0.41 | -52.9 (sample 26) | 5.8, 18.5 |
+
+The worst figures are the target's own. The means and sample sigmas were computed afterwards from the recorded samples, and they agree with the sigmas that signoff prints for tt and fast_hot.
 
 Sample 28 at slow_cold did not come to rest. At each of the five gmin stepping factors of the settle step, gmin and source stepping failed and the point that the transient fallback reached failed the settle step's test of the input and stage-2 nodes, so the deck stopped with "no operating point at rest". That sample has no figure, and `make mismatch` records the run as failed and exits with an error. Six other samples at slow_cold settled only at a later stepping factor. Two runs of the target gave the same figures to the last digit.
 
