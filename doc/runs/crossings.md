@@ -36,7 +36,7 @@ The specification's limits are 51 to 53 dB of gain, 30 to 60 Hz and 150 to 300 H
 | ff_wcs_cold | 51.96 | 51.95 | 44.3 | 216.6 | 0.071 |
 | ff_wcs_hot | 51.85 | 51.90 | 34.1 | 165.4 | 0.111 |
 
-Every crossing meets every limit. The passives against the transistors widen the upper corner's spread a little beyond the sign-off run. ss_bcs_cold gives the highest corners (53.3 and 263.9 Hz) and ff_wcs_hot the lowest (34.1 and 165.4 Hz), which leaves 4.1 Hz of margin to 30 Hz and 15.4 Hz to 150 Hz. The supply rejection at 50 Hz (psrr_db, no row) lies between 71.5 dB (ff_wcs_hot) and 89.6 dB (ss_cold).
+Every crossing meets every limit. The passives against the transistors widen the upper corner's spread a little beyond the 34.7 to 53.2 Hz and 170.9 to 260.5 Hz of the sign-off run in the Results table of the lecbio overview. ss_bcs_cold gives the highest corners (53.3 and 263.9 Hz) and ff_wcs_hot the lowest (34.1 and 165.4 Hz), which leaves 4.1 Hz of margin to 30 Hz and 15.4 Hz to 150 Hz. The supply rejection at 50 Hz (psrr_db, no row) lies between 71.5 dB (ff_wcs_hot) and 89.6 dB (ss_cold).
 
 ## Preamp OTA and bias
 
