@@ -11,6 +11,8 @@ The three sign-off corners pair slow transistors with cold, low supply and slow 
 | ff_wcs_cold | ff | 0 | 1.2 | wcs |
 | ff_wcs_hot | ff | 70 | 1.2 | wcs |
 
+ss_cold has the settings of the sign-off's slow_cold corner, and ff_hot_low those of fast_hot at 1.08 V, which the sign-off's ac rows already reach through their temperature and supply conditions. The block benches had not been run at either on the stacked netlist.
+
 benches/crossings.toml holds these corners and the leaf cells of the sign-off configuration, with the same simulator options. It has no rows, so it judges nothing and only prints. `make crossings` runs each bench once at each crossing with `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` and records the output, command lines and failures included, in doc/runs/results/crossings.txt. Every figure below comes from that run, on the schematic with estimated wire loads. No run failed.
 
 The benches are the shortest of each block and the front end's ac bench.
@@ -51,7 +53,7 @@ The margin is VDS less VDSAT. For a series stack it is the margin of the top dev
 | ff_wcs_cold | 0.648 | 0.138 | 0.467 | 0.133 | XM11 -21.0, XM8A -5.5, XM5 -4.9 |
 | ff_wcs_hot | 0.757 | 0.178 | 0.465 | 0.137 | XM11 -18.1, XM8A -5.8, XM5 -2.5 |
 
-XM12A matches XM11 and XM6A matches XM5 to 0.1 mV in every run. The block still works at every crossing, but at the three fast crossings the top devices of the output-leg mirror stacks leave saturation. The PMOS output stacks (XM11, XM12A to XM12D) lie 18 to 21 mV below it and the NMOS output and crossing stacks (XM5, XM6A to XM6D, XM8A to XM8E) 2.4 to 9.0 mV below it. That misses the front end architecture's budget for the preamp output (Budgets), which asks for every leg in saturation. The cascodes XM7, XM9 and XM13 keep 49 mV or more of margin and the tail's top device XMTA 25 mV or more, and the gain and the corners above still meet their limits there. The same bench at tt gives XM11 -2.4 mV, so the PMOS output stack sits at the edge already at the typical corner. No circuit was changed for this note.
+XM12A matches XM11 and XM6A matches XM5 to 0.1 mV in every run. The block still works at every crossing, but at the three fast crossings the top devices of the output-leg mirror stacks leave saturation. The PMOS output stacks (XM11, XM12A to XM12D) lie 18 to 21 mV below it and the NMOS output and crossing stacks (XM5, XM6A to XM6D, XM8A to XM8E) 2.4 to 9.0 mV below it. That misses the front end architecture's budget for the preamp output (Budgets), which asks for every leg in saturation. The cascodes XM7, XM9 and XM13 keep 49 mV or more of margin and the tail's top device XMTA 25 mV or more, and the gain and the corners above still meet their limits there. The same bench run by hand at the sign-off's corners, not recorded in doc/runs/results, shows where this starts. `signoff sim benches/blocks/ota_pre.toml ota_pre_op --corner tt` gives XM11 -2.4 mV, and the same at fast_hot gives XM11 -18.1 mV, XM8A -3.1 mV and XM5 0.1 mV. The PMOS output stack thus leaves saturation at the sign-off's fast corner already, and the crossings take the NMOS stacks up to 6 mV further. No circuit was changed for this note.
 
 ## Pseudo-resistors and their gate bias
 

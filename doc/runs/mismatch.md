@@ -14,7 +14,7 @@ benches/blocks/offset.sp takes the operating point of the whole front end with t
 
 The worst figures are the target's own. The means and sample sigmas were computed afterwards from the recorded samples, and they agree with the sigmas that signoff prints for tt and fast_hot.
 
-Sample 28 at slow_cold did not come to rest. At each of the five gmin stepping factors of the settle step, gmin and source stepping failed and the point that the transient fallback reached failed the settle step's test of the input and stage-2 nodes, so the deck stopped with "no operating point at rest". That sample has no figure, and `make mismatch` records the run as failed and exits with an error. Six other samples at slow_cold settled only at a later stepping factor. Two runs of the target gave the same figures to the last digit.
+Sample 28 at slow_cold did not come to rest. At each of the five gmin stepping factors of the settle step, gmin and source stepping failed and the point that the transient fallback reached failed the settle step's test of the input and stage-2 nodes, so the deck stopped with "no operating point at rest". That sample has no figure, and `make mismatch` records the run as failed and exits with an error. Six other samples at slow_cold settled only at a later stepping factor. Two runs of the target gave the same figures to the last digit. The sign-off's cmrr bench meets the same sample. `signoff sim signoff/lecbio.toml cmrr --corner slow_cold --samples 30 -j 2`, run by hand and not recorded here, stops at slow_cold sample 28 with the same error, so the cmrr row gets no value there.
 
 The OUT offset spreads twice as wide at fast_hot as at the other corners, and the worst sample there, -52.9 mV, misses the front end architecture's budget of 30 mV for OUT's DC level (Budgets) by 22.9 mV. tt and slow_cold stay within it.
 
