@@ -13,7 +13,7 @@ The three sign-off corners pair slow transistors with cold, low supply and slow 
 
 ss_cold has the settings of the sign-off's slow_cold corner, and ff_hot_low those of fast_hot at 1.08 V, which the sign-off's ac rows already reach through their temperature and supply conditions. The block benches had not been run at either on the stacked netlist.
 
-benches/crossings.toml holds these corners and the leaf cells of the sign-off configuration, with the same simulator options. It has no rows, so it judges nothing and only prints. `make crossings` runs each bench once at each crossing with `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` and records the output, command lines and failures included, in doc/runs/results/crossings.txt. Every figure below comes from that run, on the schematic with estimated wire loads. No run failed.
+benches/crossings.toml holds these corners and the leaf cells of the sign-off configuration, with the same simulator options. It has no rows, so it judges nothing and only prints. `make crossings` runs each bench once at each crossing with `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` and records the output, command lines and failures included, in doc/runs/results/crossings.txt. Every figure below comes from that run unless it names another, all on the schematic with estimated wire loads. No run failed.
 
 The benches are the shortest of each block and the front end's ac bench.
 
