@@ -15,7 +15,8 @@ option method=gear reltol=1e-4
 .include benches/settle.ctl
 
 * twelve seconds, three time constants of the stage-2 pseudo-resistor
-tran 0.25m 12 0 0.5m
+set analysis = "tran 0.25m 12 0 0.5m"
+.include benches/rest.ctl
 
 * means over the last second
 meas tran out_mean avg v(out) from=11 to=12

@@ -18,7 +18,8 @@ option method=gear reltol=1e-4
 .include benches/settle.ctl
 
 * high mode, three periods of the 10 Hz signal
-tran 20u 0.3 0 50u
+set analysis = "tran 20u 0.3 0 50u"
+.include benches/rest.ctl
 
 * 10 Hz components over the last period
 linearize v(out) v(ep) v(en) v(xdut.vcm)
