@@ -16,7 +16,7 @@ set supply = "$&vsup"
 * low mode
 alter @vmode[dc] = 0
 .include benches/settle.ctl
-set analysis = "ac dec 20 10u 10k"
+alias measured_analysis ac dec 20 10u 10k
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac gain_low_db max gain
@@ -28,7 +28,7 @@ meas ac fh_low_hz when gain=$low_edge fall=last
 * high mode
 alter @vmode[dc] = $supply
 .include benches/settle.ctl
-set analysis = "ac dec 20 10u 10k"
+alias measured_analysis ac dec 20 10u 10k
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac gain_high_db max gain
@@ -41,7 +41,7 @@ meas ac fh_high_hz when gain=$&edge fall=last
 alter @vp[acmag] = 0
 alter @vn[acmag] = 0
 alter @vdd[acmag] = 1
-set analysis = "ac lin 1 50 50"
+alias measured_analysis ac lin 1 50 50
 .include benches/rest.ctl
 let supply_gain = db(v(out)/v(vdd))
 let psrr_db = $high_gain - supply_gain
@@ -54,7 +54,7 @@ alter @vn[acmag] = 0.5
 alter @vmode[dc] = 0
 option gmin = 1e-19
 .include benches/settle.ctl
-set analysis = "ac dec 20 10u 1"
+alias measured_analysis ac dec 20 10u 1
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac fhp_lowgmin_hz when gain=$low_edge rise=1

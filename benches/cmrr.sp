@@ -15,14 +15,14 @@ set stage2 = xdut.xstage2
 .include benches/settle.ctl
 
 * differential gain
-set analysis = "ac lin 1 50 50"
+alias measured_analysis ac lin 1 50 50
 .include benches/rest.ctl
 let diff_gain = mag(v(out)/(v(ep)-v(en)))
 set differential = "$&diff_gain"
 
 * common-mode gain
 alter @vn[acphase] = 0
-set analysis = "ac lin 1 50 50"
+alias measured_analysis ac lin 1 50 50
 .include benches/rest.ctl
 let cm_gain = mag(v(out)/v(ep))
 let cmrr_db = db($differential/cm_gain)

@@ -15,7 +15,7 @@ option method=gear reltol=1e-4
 .include benches/settle.ctl
 
 * twelve seconds, three time constants of the stage-2 pseudo-resistor
-set analysis = "tran 0.25m 12 0 0.5m"
+alias measured_analysis tran 0.25m 12 0 0.5m
 .include benches/rest.ctl
 
 * means over the last second

@@ -41,13 +41,13 @@ let vsup = @vdd[dc]
 * preamp loop, low mode
 .include benches/settle.ctl
 alter @vpre[acmag] = 1
-set analysis = "ac dec 20 1 1meg"
+alias measured_analysis ac dec 20 1 1meg
 .include benches/rest.ctl
 let tv = -v(vpre)/v(pre_fb)
 set voltage_run = $curplot
 alter @vpre[acmag] = 0
 alter @ipre[acmag] = 1
-set analysis = "ac dec 20 1 1meg"
+alias measured_analysis ac dec 20 1 1meg
 .include benches/rest.ctl
 let ti = i(vpre)/(1 - i(vpre))
 let tv = {$voltage_run}.tv
@@ -64,13 +64,13 @@ alter @ipre[acmag] = 0
 alter @vmode[dc] = $&vsup
 .include benches/settle.ctl
 alter @vpre[acmag] = 1
-set analysis = "ac dec 20 1 1meg"
+alias measured_analysis ac dec 20 1 1meg
 .include benches/rest.ctl
 let tv = -v(vpre)/v(pre_fb)
 set voltage_run = $curplot
 alter @vpre[acmag] = 0
 alter @ipre[acmag] = 1
-set analysis = "ac dec 20 1 1meg"
+alias measured_analysis ac dec 20 1 1meg
 .include benches/rest.ctl
 let ti = i(vpre)/(1 - i(vpre))
 let tv = {$voltage_run}.tv
@@ -85,13 +85,13 @@ alter @ipre[acmag] = 0
 
 * second-stage loop with the ADC load, high mode
 alter @vout[acmag] = 1
-set analysis = "ac dec 20 1 1meg"
+alias measured_analysis ac dec 20 1 1meg
 .include benches/rest.ctl
 let tv = -v(out)/v(out_fb)
 set voltage_run = $curplot
 alter @vout[acmag] = 0
 alter @iout[acmag] = 1
-set analysis = "ac dec 20 1 1meg"
+alias measured_analysis ac dec 20 1 1meg
 .include benches/rest.ctl
 let ti = i(vout)/(1 - i(vout))
 let tv = {$voltage_run}.tv

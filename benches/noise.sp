@@ -15,7 +15,7 @@ set stage2 = xdut.xstage2
 .include benches/settle.ctl
 * The integrated noise is read from the current plot, because its plot name moves
 * when an earlier operating point fell back to a transient.
-set analysis = "noise v(out) vp dec 50 1 150"
+alias measured_analysis noise v(out) vp dec 50 1 150
 .include benches/rest.ctl
 let noise_uvrms = inoise_total * 1e6
 echo "noise_uvrms = $&noise_uvrms"

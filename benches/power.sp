@@ -15,7 +15,7 @@ option method=gear reltol=1e-4
 .include benches/settle.ctl
 
 * idle current from a transient, not from the operating point
-set analysis = "tran 10u 20m"
+alias measured_analysis tran 10u 20m
 .include benches/rest.ctl
 let vsup = @vdd[dc]
 meas tran supply_current avg i(vdd) from=10m to=20m

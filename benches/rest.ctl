@@ -1,7 +1,7 @@
 * Analysis at rest
 * Every analysis takes its own operating point, and one that falls back to ngspice's
 * transient leaves the pseudo-resistor nodes near 0 V, so its figures would be void.
-* The deck sets analysis to the analysis line. After it runs, the operating point that it
+* The deck names the analysis as the alias measured_analysis. After it runs, the operating point that it
 * used is read back from stage 2's input device, whose gate sits on a node that only a
 * pseudo-resistor holds, and the analysis runs again with another gmin stepping factor
 * until that node is at rest. A run that never comes to rest stops with an error.
@@ -9,7 +9,7 @@ set rested = 0
 foreach factor 3 10 2 5 7
   if $rested eq 0
     option gminfactor = $factor
-    $analysis
+    measured_analysis
     let rest_level = @n.{$stage2}.xota.xm2.nsg13_lv_nmos[vgs] + @n.{$stage2}.xota.xm2.nsg13_lv_nmos[vsb]
     if rest_level > 0.2
       set rested = 1

@@ -18,7 +18,7 @@ option method=gear reltol=1e-4
 .include benches/settle.ctl
 
 * high mode, three periods of the 10 Hz signal
-set analysis = "tran 20u 0.3 0 50u"
+alias measured_analysis tran 20u 0.3 0 50u
 .include benches/rest.ctl
 
 * 10 Hz components over the last period

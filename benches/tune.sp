@@ -15,7 +15,7 @@ set supply = "$&vsup"
 * VCTRL at VSS, the default and the low end of its range
 alter @vctrl[dc] = 0
 .include benches/settle.ctl
-set analysis = "ac dec 20 10u 10"
+alias measured_analysis ac dec 20 10u 10
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac gain_a max gain
@@ -26,7 +26,7 @@ set corner_a = "$&fhp_a_hz"
 * VCTRL at VDD, the high end
 alter @vctrl[dc] = $supply
 .include benches/settle.ctl
-set analysis = "ac dec 20 10u 10"
+alias measured_analysis ac dec 20 10u 10
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
 meas ac gain_b max gain
