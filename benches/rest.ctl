@@ -6,7 +6,7 @@
 * pseudo-resistor holds, and the analysis runs again with another gmin stepping factor
 * until that node is at rest. A run that never comes to rest stops with an error.
 set rested = 0
-foreach factor 3 10 2 5 7
+foreach factor 3 10 2 5 7 1.5 4 20
   if $rested eq 0
     option gminfactor = $factor
     measured_analysis

@@ -6,7 +6,7 @@
 * sample, so only a difference far beyond that marks a point that is not at rest.
 * The deck sets core to the path of its preamp core, and stage2 to that of its second stage where it has one.
 set settled = 0
-foreach factor 3 10 2 5 7
+foreach factor 3 10 2 5 7 1.5 4 20
   if $settled eq 0
     option gminfactor = $factor
     op
