@@ -81,7 +81,7 @@ RUNS := ota_pre:input_device ota_pre:ota_pre_op:all ota_pre:ota_pre_ol:all ota_p
 	pseudores:pseudores_leak pseudores:prbias_settle \
 	stage2:miller_ol stage2:stage2_ac:all stage2:stage2_loop:all stage2:stage2_large stage2:stage2_swing
 
-runs:
+runs: build
 	@mkdir -p doc/runs/results
 	@status=0; \
 	for run in $(RUNS); do \
@@ -112,7 +112,7 @@ runs:
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BLOCKS := ota_pre_op pseudores_gmin miller_ol stage2_ac
 
-crossings:
+crossings: build
 	@mkdir -p build/crossings doc/runs/results
 	@run_crossings() { \
 	    failed=0; \
@@ -152,7 +152,7 @@ crossings:
 # preamp and output offsets over 30 mismatch samples, outside CI
 MISMATCH_SAMPLES := 30
 
-mismatch:
+mismatch: build
 	@mkdir -p build/mismatch doc/runs/results
 	@out=doc/runs/results/mismatch.txt; status=0; \
 	echo "Written by make mismatch from benches/blocks/frontend.toml; schematic." > $$out.tmp; \

@@ -4,9 +4,11 @@
 * The deck names the analysis as the alias measured_analysis. After it runs, the operating point that it
 * used is read back from stage 2's input device, whose gate sits on a node that only a
 * pseudo-resistor holds, and the analysis runs again with another gmin stepping factor
-* until that node is at rest. A run that never comes to rest stops with an error.
+* until that node is at rest. The factor that settled the deck's operating point comes first,
+* because a transient that starts from a transient fallback can stop on too small a timestep.
+* A run that never comes to rest stops with an error.
 set rested = 0
-foreach factor 3 10 2 5 7 1.5 4 20
+foreach factor $settled_factor 3 10 2 5 7 1.5 4 20
   if $rested eq 0
     option gminfactor = $factor
     measured_analysis

@@ -20,6 +20,7 @@ foreach factor 3 10 2 5 7 1.5 4 20
     end
     if input_level > 0.2 and input_offset < 0.02 and stage2_level > 0.2 and stage2_offset < 0.1
       set settled = 1
+      set settled_factor = $factor
     end
   end
 end
