@@ -186,6 +186,14 @@ foreach net {VSS VDD VG VREF} {
     set y [expr {$y + 0.8}]
 }
 
+# tie strip across a mirror block, joined to its rail on the right
+proc tie_strip {kind net x1 y} {
+    $kind 52.2 [expr {$y + 0.95}] $x1 [expr {$y + 1.25}]
+    rect metal1 [expr {$x1 - 0.1}] [expr {$y + 0.95}] [expr {$x1 + 1.6}] [expr {$y + 1.25}]
+    via via1 [expr {$x1 + 1.4}] [expr {$y + 1.1}]
+    to_right $net [expr {$y + 1.1}] [expr {$x1 + 1.4}]
+}
+
 # NMOS mirror units
 # Each unit is one device of fifteen fingers whose inner contacts carry only
 # their own Metal1, so it extracts as the series chain of the schematic.
@@ -200,10 +208,7 @@ set y 5.0
 set count 0
 foreach row $nrows {
     if {$count % 6 == 0} {
-        ptap 52.2 [expr {$y + 0.95}] 207.8 [expr {$y + 1.25}]
-        rect metal1 207.7 [expr {$y + 0.95}] 209.4 [expr {$y + 1.25}]
-        via via1 209.2 [expr {$y + 1.1}]
-        to_right VSS [expr {$y + 1.1}] 209.2
+        tie_strip ptap VSS 207.8 $y
         set y [expr {$y + 2.2}]
     }
     lassign $row name drain gate
@@ -211,10 +216,7 @@ foreach row $nrows {
     set y [expr {$y + 2.2}]
     incr count
 }
-ptap 52.2 [expr {$y + 0.95}] 207.8 [expr {$y + 1.25}]
-rect metal1 207.7 [expr {$y + 0.95}] 209.4 [expr {$y + 1.25}]
-via via1 209.2 [expr {$y + 1.1}]
-to_right VSS [expr {$y + 1.1}] 209.2
+tie_strip ptap VSS 207.8 $y
 set y [expr {$y + 3.0}]
 
 # single-finger device with its pins stubbed up to a channel
@@ -544,10 +546,7 @@ set block_bottom $y
 set count 0
 foreach row $prows {
     if {$count % 6 == 0} {
-        ntap 52.2 [expr {$y + 0.95}] 146.0 [expr {$y + 1.25}]
-        rect metal1 145.9 [expr {$y + 0.95}] 147.6 [expr {$y + 1.25}]
-        via via1 147.4 [expr {$y + 1.1}]
-        to_right VDD [expr {$y + 1.1}] 147.4
+        tie_strip ntap VDD 146.0 $y
         set y [expr {$y + 2.2}]
     }
     lassign $row name drain gate
@@ -555,10 +554,7 @@ foreach row $prows {
     set y [expr {$y + 2.2}]
     incr count
 }
-ntap 52.2 [expr {$y + 0.95}] 146.0 [expr {$y + 1.25}]
-rect metal1 145.9 [expr {$y + 0.95}] 147.6 [expr {$y + 1.25}]
-via via1 147.4 [expr {$y + 1.1}]
-to_right VDD [expr {$y + 1.1}] 147.4
+tie_strip ntap VDD 146.0 $y
 rect nwell 50.0 [expr {$block_bottom + 0.3}] 148.5 [expr {$y + 1.9}]
 set y [expr {$y + 2.5}]
 set top_y $y

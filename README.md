@@ -8,7 +8,7 @@ lecbio is a capacitively coupled biopotential front end for an ECG patch sensor 
  INP --||------+--(-)                         |            |                            |
      C_in 20 pF     lecbio_ota_pre (MODE) ----+--- VPRE ---||---+--(-)                   |
  INN --||------+--(+)                              |      C_in2 16 pF  lecbio_ota_miller +--- OUT
-     C_in 20 pF |                                C_Lx 2 pF     VCM --(+)                 |   4 pF ADC
+     C_in 20 pF |                              C_Lx 0.6 pF     VCM --(+)                 |   4 pF ADC
                 +--||-- VSS  (C_f)                 |                                     |
                 +--PR-- VREF                      VSS
  lecbio_bias: IREF mirrors, VREF replica, VCM, cascode and tail biases, MODE inverters
@@ -19,27 +19,29 @@ INP drives the inverting input of the preamp, so OUT rises with INP less INN thr
 
 ## Results
 
-Every figure below is the worst over the tt, slow_cold and fast_hot corners, and over 0 and 70 C and 1.08 and 1.32 V on each corner where the row has those conditions. They come from the schematic with estimated wire loads, in the sign-off run `signoff run signoff/lecbio.toml` that `make test` makes. Nothing has been drawn or extracted yet.
+Every figure below is the worst over the tt, slow_cold and fast_hot corners, and over 0 and 70 C and 1.08 and 1.32 V on each corner where the row has those conditions. They come from the sign-off runs that `make test` makes (`signoff run signoff/lecbio.toml` and `signoff run signoff/lecbio_preamp_core.toml`), at commit dc31521. The preamp core is simulated from its extracted layout in every row, and the bias, gate-bias and second-stage blocks from their schematics with estimated wire loads. The noise row is an estimate from .noise.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
-| Midband gain, low mode | 51 to 53 dB | 51.74 dB | fast_hot, 70 C, 1.08 V |
-| Midband gain, high mode | 51 to 53 dB | 51.81 dB | fast_hot, 70 C, 1.08 V |
-| Upper corner, low mode | 30 to 60 Hz | 34.7 to 53.2 Hz | slow_cold 70 C, fast_hot 0 C |
-| Upper corner, high mode | 150 to 300 Hz | 170.9 to 260.5 Hz | slow_cold 70 C, fast_hot 0 C |
-| High-pass corner at the default VCTRL | at most 0.5 Hz | 0.161 Hz | fast_hot, 70 C, 1.32 V |
-| Input-referred noise, 1 to 150 Hz, high mode | at most 5 uVrms | 4.18 uVrms | slow_cold, 70 C, 1.08 V |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 60 dB | 84.8 dB | tt, sample 6 |
+| Midband gain, low mode | 51 to 53 dB | 51.97 dB | fast_hot, 70 C, 1.32 V |
+| Midband gain, high mode | 51 to 53 dB | 51.99 dB | fast_hot, 70 C, 1.08 V |
+| Upper corner, low mode | 30 to 60 Hz | 34.7 to 52.9 Hz | slow_cold 70 C, fast_hot 0 C |
+| Upper corner, high mode | 150 to 300 Hz | 171.4 to 259.4 Hz | slow_cold 70 C, fast_hot 0 C |
+| High-pass corner at the default VCTRL | at most 0.5 Hz | 0.157 Hz | fast_hot, 70 C, 1.32 V |
+| Input-referred noise, 1 to 150 Hz, high mode, whole front end | at most 5 uVrms | 4.47 uVrms | fast_hot, 70 C, 1.08 V |
+| Input-referred noise, the core alone with its next stage as load | at most 5 uVrms | 4.33 uVrms | fast_hot, 70 C, 1.08 V |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 60 dB | 79.3 dB | fast_hot, sample 13 |
 | Supply power, high mode, IREF included | at most 2.5 uW | 1.02 uW | tt |
-| Gain on the electrode transient | 51 to 53 dB | 51.80 dB | fast_hot |
-| Phase margin, preamp loop, low and high mode | at least 60 deg | 90.8 deg | tt and fast_hot, 0 C, 1.32 V |
-| Phase margin, second-stage loop into 4 pF | at least 60 deg | 70.6 deg | fast_hot, 70 C, 1.32 V |
-| High-pass tuning ratio over the VCTRL range (stretch) | at least 10 | 10.3 | fast_hot |
-| Noise (stretch) | at most 3 uVrms | 3.37 uVrms at slow_cold, 4.13 at fast_hot | missed |
-| OUT mean after 12 s of a 1 mV peak signal (own row) | within 30 mV of VCM | 68.5 mV | fast_hot, missed |
+| Gain on the electrode transient | 51 to 53 dB | 51.98 dB | fast_hot |
+| Phase margin, preamp loop, low and high mode | at least 60 deg | 90.4 deg | tt, 0 C, 1.32 V |
+| Phase margin, second-stage loop into 4 pF | at least 60 deg | 69.2 deg | fast_hot, 70 C, 1.08 V |
+| DRC and LVS of the drawn core | zero errors, a match | both met | |
+| High-pass tuning ratio over the VCTRL range (stretch) | at least 10 | 9.73 | fast_hot, missed |
+| Noise (stretch) | at most 3 uVrms | 3.60 uVrms at slow_cold, 4.46 at fast_hot | missed |
+| OUT mean after 12 s of a 1 mV peak signal (own row) | within 30 mV of VCM | 70.5 mV | fast_hot, missed |
 | Model's upper corner against the transistors | within 10 % | not built | |
 
-The same run prints two recorded figures that have no row. The supply rejection at 50 Hz (psrr_db in the ac bench) lies between 65 and 94 dB, and OUT's DC level in the electrode transient (out_vcm_mv in the tran bench) lies between -1.3 and 12.6 mV from VCM, both from the schematic at every corner of the same run. With gmin lowered from 1e-16 to 1e-19 S the high-pass corner (fhp_lowgmin_hz) agrees with fhp_hz to four digits in every ac run. The rows that are missed or not built are listed, with their reasons, in signoff/pending, which CI prints.
+The same run prints two recorded figures that have no row. The supply rejection at 50 Hz (psrr_db in the ac bench) lies between 64.6 and 93.7 dB, and OUT's DC level in the electrode transient (out_vcm_mv in the tran bench) lies between -1.2 and 13.1 mV from VCM. With gmin lowered from 1e-16 to 1e-19 S the high-pass corner (fhp_lowgmin_hz) agrees with fhp_hz to three digits in every ac run. doc/runs/devices_in_range.md compares every row with the runs before the devices came into the model's range and before the core was drawn. The rows that are missed or not built are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -54,22 +56,27 @@ The same run prints two recorded figures that have no row. The supply rejection 
 
 ## Control voltage
 
-You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.07 and 0.16 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, schematic). Raising VCTRL through VCM to VDD steers a 1 nA tail onto a 50 pA floor in the gate bias. The preamp pseudo-resistance then falls by 13 to 23 times (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs`, schematic), and the high-pass corner of the front end rises by 10.3 to 22.6 times (fhp_ratio of the tune bench in the sign-off run, schematic). The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
+You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.064 and 0.157 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, extracted core). Raising VCTRL through VCM to VDD steers a 1 nA tail onto a 50 pA floor in the gate bias. The preamp pseudo-resistance then falls by 13 to 23 times (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs`, schematic), and the high-pass corner of the front end rises by 9.7 to 21.7 times (fhp_ratio of the tune bench in the sign-off run, extracted core). The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
 
 After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. A fast-settling path is not built yet, and signoff/pending lists it.
 
 ## Using it
 
-You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, tclsh with tcllib, GNU make, patch, and the sign-off command `signoff`, which this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends in SIGNOFF OPEN.
+You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Magic, a Python with the klayout module in $PYTHON_EXE, tclsh with tcllib, GNU make, patch, and the sign-off command `signoff`, which this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending the run ends in SIGNOFF OPEN. The drawn core's own configuration, signoff/lecbio_preamp_core.toml, ends in SIGNOFF PASS.
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench of the whole front end at tt and prints its results (`make CORNER=slow_cold` for another corner) |
-| `make test` | what CI runs: the own tests, then `signoff run` on each configuration in signoff/, then signoff/pending |
+| `make` | builds the core and runs every bench of the whole front end at tt (`make CORNER=slow_cold` for another corner) |
+| `make test` | what CI runs: the build, the own tests, then `signoff run` on each configuration in signoff/, then signoff/pending. It took 16 minutes on 8 cores |
+| `make layout` | draws the preamp core into build/layout/ and prints its margins to two kit rules |
+| `make extract` | extracts the drawn core, merges each device's fingers and prints the balance of the two input nodes |
+| `make layout-png` | renews doc/layout.png from the drawn core |
 | `make runs` | reruns the block benches at the three corners and records their output in doc/runs/results |
+| `make crossings` | runs each block's shortest bench and the ac bench at the crossings of the specification's ranges, recorded in doc/runs/results/crossings.txt |
+| `make mismatch` | records the preamp and OUT offsets over 30 mismatch samples at each corner in doc/runs/results/mismatch.txt |
 | `make netlist` | rewrites spice/lecbio_preamp_core.sp from scripts/preamp_core.tcl |
 
-You run one bench at one corner with `signoff sim signoff/lecbio.toml BENCH --corner tt`.
+You run one bench at one corner with `signoff sim signoff/lecbio.toml BENCH --corner tt`, after `make build`.
 
 The front end has no clocked logic. MODE is a static pin decoded by a transistor inverter pair in lecbio_bias, so the logic checks of the sign-off (the reset test, the place-and-route flow and a logic fault) have nothing to judge.
 
@@ -78,9 +85,13 @@ The front end has no clocked logic. MODE is a static pin decoded by a transistor
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block. spice/lecbio_preamp_core.sp is typed out by scripts/preamp_core.tcl, which holds its hand-written connections and its 202 capacitor units |
-| benches/ | the ngspice decks of the sign-off, their shared fixture, and benches/blocks/ with each block's own benches and configurations |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table, the failures log and the block notes in doc/runs/ |
-| tests/ | the own tests and the planted faults |
+| layout/ | the Magic script that draws the preamp core from the kit's device generators |
+| benches/ | the ngspice decks of the sign-off, their shared fixture and settle steps, benches/crossings.toml, and benches/blocks/ with each block's own benches and configurations |
+| scripts/ | the core netlist writer, the finger merge and node balance of the extraction, the kit rule margins, the model range check and the layout picture |
+| signoff/ | the two configurations, their locked limits and the pending list |
+| doc/ | the design review table, the failures log, the layout notes (doc/layout.md) and the block notes in doc/runs/ |
+| tests/ | the own tests, their cases and the planted faults |
 
-The operating point of a circuit with TOhm nodes is delicate in double precision. The decks run with gmin at 1e-16 S and take the operating point again with another gmin stepping factor when it does not come to rest (benches/settle.ctl), so the sign-off report can note a transient fallback in a run whose figures came from a later, settled point. doc/failures.md explains the causes.
+The preamp core is drawn and signed off extracted. Magic extracts one device per finger, so the build merges the parallel fingers of each device into one instance (scripts/merge_fingers.tcl), and both configurations simulate that netlist, which the sign-off matches against the schematic. doc/layout.md describes the drawing.
+
+The operating point of a circuit with TOhm nodes is delicate in double precision. The decks run with gmin at 1e-16 S and a pivot tolerance of 1e-30, and take the operating point again with another gmin stepping factor when it does not come to rest (benches/settle.ctl). Every analysis then checks that the operating point it took itself is at rest and repeats otherwise (benches/rest.ctl). The sign-off report can therefore note a transient fallback in a run whose figures all came from a later, settled point. doc/failures.md explains the causes.

@@ -54,3 +54,12 @@ After the mirrors became series stacks of 10 um devices, a sign-off run with the
 
 ## Noise figure lost after a transient fallback
 The noise bench at fast_hot, 0 C, 1.08 V printed an empty noise_uvrms and an error in a sign-off run. The settle step's first operating point had fallen back to a transient, which shifted the numbering of ngspice's plots, so `setplot noise2` chose the spectral densities instead of the integrated noise. The noise benches now read the integrated noise from the current plot right after the noise analysis.
+
+## CMRR read from two different operating points
+On the extracted core, the cmrr bench gave -6.1 dB at slow_cold sample 28 and 2.1 dB at tt sample 6 in a sign-off run, where every other sample read 79 dB or more. The settle step had brought the operating point to rest, but every ac analysis takes its own operating point again. In those samples the differential analysis fell back to ngspice's transient and the common-mode one did not, so the two gains came from different circuits. Every analysis of the front-end benches now runs through benches/rest.ctl, which reads the operating point that the analysis used back from the gate voltage of stage 2's input device and repeats the analysis with another gmin stepping factor until that node is at rest. The factor that settled the deck's operating point is tried first, since a transient analysis that starts from a transient fallback stopped on too small a timestep at tt.
+
+## A real stage-2 offset taken for an unsettled point
+In the same run the first sample of every corner stopped with "no operating point at rest" although each operating point converged. The settle step demanded that stage 2's two inputs lie within 20 mV, and that sample's own input offset in the second stage is 25.8 mV. The step now takes a stage-2 input below 0.2 V, or a difference above 100 mV, as the sign of an unsettled point. Sample 26 at slow_cold settled only with a stepping factor of 1.5, so the steps now try 3, 10, 2, 5, 7, 1.5, 4 and 20.
+
+## Input nodes loaded by the array shield
+The drawn core puts the capacitor array over the amplifier, with a Metal4 shield on VSS under the bottom plates. The extraction gives each input node 1.97 pF of wiring, 1.31 pF of it to the shield, where the plan had estimated 0.26 pF. The noise gain rose by about 9 %, and the upper corner fell to 32.1 Hz and 158.6 Hz at slow_cold and 70 C (`make test`, extracted core, C_Lx of 2 pF). C_Lx is now 0.6 pF, which brought those to 34.7 Hz and 171.4 Hz and the fast_hot maxima to 52.9 Hz and 259.4 Hz. The noise row reads 4.47 uVrms at worst against the 4.18 uVrms of the schematic.

@@ -13,7 +13,7 @@ The three sign-off corners pair slow transistors with cold, low supply and slow 
 
 ss_cold has the settings of the sign-off's slow_cold corner, and ff_hot_low those of fast_hot at 1.08 V, which the sign-off's ac rows already reach through their temperature and supply conditions. The block benches had not been run at either on the stacked netlist.
 
-benches/crossings.toml holds these corners and the leaf cells of the sign-off configuration, with the same simulator options. It has no rows, so it judges nothing and only prints. `make crossings` runs each bench once at each crossing with `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` and records the output, command lines and failures included, in doc/runs/results/crossings.txt. Every figure below comes from that run unless it names another, all on the schematic with estimated wire loads. No run failed.
+benches/crossings.toml holds these corners and the leaf cells of the sign-off configuration, with the same simulator options. It has no rows, so it judges nothing and only prints. `make crossings` runs each bench once at each crossing with `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1` and records the output, command lines and failures included, in doc/runs/results/crossings.txt. Every figure below comes from that run at commit dc31521 unless it names another. The whole front end's figures come from the extracted preamp core with the other blocks as schematics, and the block benches simulate each block's schematic alone. No run failed.
 
 The benches are the shortest of each block and the front end's ac bench.
 
@@ -31,14 +31,14 @@ The specification's limits are 51 to 53 dB of gain, 30 to 60 Hz and 150 to 300 H
 
 | Crossing | Gain low (dB) | Gain high (dB) | Upper corner low (Hz) | Upper corner high (Hz) | High-pass corner (Hz) |
 |---|---|---|---|---|---|
-| ss_cold | 51.97 | 51.98 | 44.6 | 220.2 | 0.063 |
-| ff_hot_low | 51.85 | 51.88 | 40.5 | 197.1 | 0.120 |
-| ss_bcs_cold | 51.98 | 51.98 | 53.3 | 263.9 | 0.078 |
-| ss_bcs_hot | 51.93 | 51.95 | 41.2 | 203.2 | 0.087 |
-| ff_wcs_cold | 51.96 | 51.95 | 44.3 | 216.6 | 0.071 |
-| ff_wcs_hot | 51.85 | 51.90 | 34.1 | 165.4 | 0.111 |
+| ss_cold | 52.06 | 52.06 | 45.1 | 222.7 | 0.064 |
+| ff_hot_low | 51.98 | 51.99 | 40.3 | 196.8 | 0.120 |
+| ss_bcs_cold | 52.09 | 52.09 | 53.0 | 263.1 | 0.078 |
+| ss_bcs_hot | 52.05 | 52.07 | 40.8 | 201.9 | 0.087 |
+| ff_wcs_cold | 52.06 | 52.04 | 44.9 | 219.9 | 0.071 |
+| ff_wcs_hot | 51.96 | 52.00 | 34.5 | 167.5 | 0.111 |
 
-Every crossing meets every limit. The passives against the transistors widen the upper corner's spread a little beyond the 34.7 to 53.2 Hz and 170.9 to 260.5 Hz of the sign-off run in the Results table of the lecbio overview. ss_bcs_cold gives the highest corners (53.3 and 263.9 Hz) and ff_wcs_hot the lowest (34.1 and 165.4 Hz), which leaves 4.1 Hz of margin to 30 Hz and 15.4 Hz to 150 Hz. The supply rejection at 50 Hz (psrr_db, no row) lies between 71.5 dB (ff_wcs_hot) and 89.6 dB (ss_cold).
+Every crossing meets every limit. The passives against the transistors widen the upper corner's spread a little beyond the 34.7 to 52.9 Hz and 171.4 to 259.4 Hz of the sign-off run in the Results table of the lecbio overview. ss_bcs_cold gives the highest corners (53.0 and 263.1 Hz) and ff_wcs_hot the lowest (34.5 and 167.5 Hz), which leaves 4.5 Hz of margin to 30 Hz and 17.5 Hz to 150 Hz. The supply rejection at 50 Hz (psrr_db, no row) lies between 71.0 dB (ff_wcs_hot) and 88.5 dB (ss_cold).
 
 ## Preamp OTA and bias
 
