@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - CMRR equals the summing-node capacitance over the imbalance of the two high-impedance nodes, so 20 fF of routing imbalance gives 61 dB, and 59 dB with the OTA term.
      - Risks cmrr on the extracted core.
      - Budget of 4 fF imbalance for 75 dB, and the two nodes routed as mirror images over identical shields.
-     - Row cmrr, and the project's row on the extracted core (R3).
+     - Row cmrr on the extracted core, and the node balance printed by `make extract` (R3).
    * - 5
      - An LV PMOS second-stage input tunnels about 1 pA into the node that only PR2 holds, moving OUT by 0.3 V and the stage-2 high-pass near 1 Hz. A PR2 well on a floating middle node leaks on silicon where no bench sees it.
      - Blocks fhp with an LV PMOS pair.
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
    * - R3
      - The cmrr row is judged on schematics, so a 40 fF imbalance in the drawn routing (55 dB by CMRR = Sigma/dC) would pass unseen.
      - Risks cmrr on silicon.
-     - Not built yet. A project row runs the cmrr bench with 30 mismatch samples and the specification's 60 dB on the extracted lecbio_preamp_core, once the core is drawn. It is listed as pending.
-     - The project's extracted cmrr row.
+     - The core is drawn with both arrays and both input nodes as mirror images over identical shield strips, and the sign-off configuration simulates the extracted core in every row, so the cmrr row itself, with its 30 samples at each corner, judges the drawn routing. `make extract` prints the two nodes' capacitances, 1974.6 and 1975.5 fF.
+     - Row cmrr on the extracted core (79.3 dB at worst); the node balance printed by `make extract`.
    * - 10
      - Magic extracts one device per finger, so the drawn input pair reaches the simulator as 100 instances a side. Written that way on the schematic, no ac condition at tt comes to rest, and neither fewer, longer fingers (8 to 30 instances of 5 or 10 um length), nor KLU, nor other pivot settings settle it.
      - Blocks every row on the extracted core.
