@@ -194,6 +194,24 @@ proc tie_strip {kind net x1 y} {
     to_right $net [expr {$y + 1.1}] [expr {$x1 + 1.4}]
 }
 
+# rows of mirror units with a tie strip every six rows
+# Each row is a unit's name, drain and gate. The units are 10 um long and advance y.
+proc mirror_block {rows type width fingers offset rail tie x1} {
+    global y
+    set count 0
+    foreach row $rows {
+        if {$count % 6 == 0} {
+            tie_strip $tie $rail $x1 $y
+            set y [expr {$y + 2.2}]
+        }
+        lassign $row name drain gate
+        unit_row $name $type [expr {$y + $offset}] $width 10 $fingers $drain $gate $rail
+        set y [expr {$y + 2.2}]
+        incr count
+    }
+    tie_strip $tie $rail $x1 $y
+}
+
 # NMOS mirror units
 # Each unit is one device of fifteen fingers whose inner contacts carry only
 # their own Metal1, so it extracts as the series chain of the schematic.
@@ -205,18 +223,7 @@ set nrows {
 }
 puts "preamp layout: NMOS mirror, [llength $nrows] units"
 set y 5.0
-set count 0
-foreach row $nrows {
-    if {$count % 6 == 0} {
-        tie_strip ptap VSS 207.8 $y
-        set y [expr {$y + 2.2}]
-    }
-    lassign $row name drain gate
-    unit_row $name sg13_lv_nmos [expr {$y + 0.28}] 0.9 10 15 $drain $gate VSS
-    set y [expr {$y + 2.2}]
-    incr count
-}
-tie_strip ptap VSS 207.8 $y
+mirror_block $nrows sg13_lv_nmos 0.9 15 0.28 VSS ptap 207.8
 set y [expr {$y + 3.0}]
 
 # single-finger device with its pins stubbed up to a channel
@@ -543,18 +550,7 @@ set prows {
 }
 puts "preamp layout: PMOS mirror, [llength $prows] units"
 set block_bottom $y
-set count 0
-foreach row $prows {
-    if {$count % 6 == 0} {
-        tie_strip ntap VDD 146.0 $y
-        set y [expr {$y + 2.2}]
-    }
-    lassign $row name drain gate
-    unit_row $name sg13_lv_pmos [expr {$y + 0.23}] 1 10 9 $drain $gate VDD
-    set y [expr {$y + 2.2}]
-    incr count
-}
-tie_strip ntap VDD 146.0 $y
+mirror_block $prows sg13_lv_pmos 1 9 0.23 VDD ntap 146.0
 rect nwell 50.0 [expr {$block_bottom + 0.3}] 148.5 [expr {$y + 1.9}]
 set y [expr {$y + 2.5}]
 set top_y $y
