@@ -56,7 +56,7 @@ The same run prints two recorded figures that have no row. The supply rejection 
 
 ## Control voltage
 
-You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.064 and 0.157 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, extracted core). Raising VCTRL through VCM to VDD steers a 1 nA tail onto a 50 pA floor in the gate bias. The preamp pseudo-resistance then falls by 13 to 23 times (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs`, schematic), and the high-pass corner of the front end rises by 9.7 to 21.7 times (fhp_ratio of the tune bench in the sign-off run, extracted core). The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
+You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.064 and 0.157 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, extracted core). Raising VCTRL through VCM to VDD steers a 1 nA tail onto a 50 pA floor in the gate bias. The preamp pseudo-resistance then falls by 12 to 22 times (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs` at commit dc31521, schematic), and the high-pass corner of the front end rises by 9.7 to 21.7 times (fhp_ratio of the tune bench in the sign-off run, extracted core). The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
 
 After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. A fast-settling path is not built yet, and signoff/pending lists it.
 

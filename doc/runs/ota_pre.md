@@ -4,7 +4,7 @@ The preamp OTA (lecbio_ota_pre) is a current-mirror OTA with an sg13_hv_pmos inp
 
 The figures in this note come from the runs recorded in doc/runs/results, written by `make runs`, on the schematic with estimated wire loads. Each run is `signoff sim benches/blocks/ota_pre.toml BENCH --corner CORNER` at tt, slow_cold and fast_hot. The operating-point and open-loop benches were also run at 0 C, 70 C, 1.08 V and 1.32 V on each corner with `--at temp=0,70 --at vdd=1.08,1.32`. The noise bench was run at the three corners only.
 
-The recorded runs predate the series stacks. Each long mirror device is now a stack of 10 um devices (lecbio_ota_pre_nunit and lecbio_ota_pre_punit, and the diode stacks of lecbio_bias), and benches/blocks/ota_pre_op.sp reads a stack's saturation margin on its top device and a leg's current as the sum of its units. The runs below were not recorded again on the stacked netlist. The note Crossings of the specification's ranges gives this bench's figures on it at the crossings.
+Each long mirror device is a series stack of 10 um devices (lecbio_ota_pre_nunit and lecbio_ota_pre_punit, and the diode stacks of lecbio_bias). benches/blocks/ota_pre_op.sp reads a stack's saturation margin on its top device and a leg's current as the sum of its units. The runs were recorded at commit dc31521.
 
 ## Ports
 
@@ -18,7 +18,7 @@ The recorded runs predate the series stacks. Each long mirror device is now a st
 | IREF | bias | sinks 100 nA from a source returned to VDD, rests at 0.56 to 0.72 V |
 | MODE | bias | CMOS input at VDD levels, 1 selects high mode |
 | VREF | bias | VDD minus 0.15 V minus the input device's VSG, rests at 0.43 to 0.88 V |
-| VCM | bias | VDD/2 from two matched PMOS diodes, 1.4 to 13.6 nA in the stack |
+| VCM | bias | VDD/2 from two matched PMOS diodes, 1.5 to 13.9 nA in the stack |
 | IPR | bias | sinks 10 nA |
 | IB2 | bias | sinks 20 nA |
 
@@ -30,21 +30,21 @@ The gain bench holds OUT at VREF with a 1e18 H servo inductor to MINUS, drives P
 
 | Corner and condition | VREF (V) | Gain high (dB) | Gain low (dB) | Tail VSD (V) |
 |---|---|---|---|---|
-| tt | 0.637 | 77.2 | 77.4 | 0.154 |
-| slow_cold | 0.426 | 76.3 | 77.0 | 0.140 |
-| fast_hot | 0.876 | 76.0 | 72.0 | 0.178 |
-| tt, 0 C, 1.08 V | 0.477 | 76.6 | 77.1 | 0.139 |
-| tt, 0 C, 1.32 V | 0.717 | 79.2 | 79.4 | 0.139 |
-| tt, 70 C, 1.08 V | 0.587 | 74.7 | 73.6 | 0.180 |
-| tt, 70 C, 1.32 V | 0.827 | 77.1 | 75.3 | 0.180 |
-| slow, 0 C, 1.32 V | 0.666 | 78.6 | 79.0 | 0.141 |
-| slow, 70 C, 1.08 V | 0.538 | 74.3 | 73.7 | 0.181 |
-| slow, 70 C, 1.32 V | 0.778 | 76.8 | 75.7 | 0.181 |
-| fast, 0 C, 1.08 V | 0.527 | 76.2 | 76.4 | 0.138 |
-| fast, 0 C, 1.32 V | 0.767 | 78.8 | 78.0 | 0.138 |
-| fast, 70 C, 1.08 V | 0.636 | 74.2 | 71.6 | 0.178 |
+| tt | 0.638 | 86.4 | 86.2 | 0.154 |
+| slow_cold | 0.426 | 86.7 | 86.3 | 0.140 |
+| fast_hot | 0.877 | 80.0 | 75.5 | 0.178 |
+| tt, 0 C, 1.08 V | 0.477 | 86.4 | 87.0 | 0.139 |
+| tt, 0 C, 1.32 V | 0.717 | 88.9 | 88.8 | 0.139 |
+| tt, 70 C, 1.08 V | 0.587 | 82.4 | 80.1 | 0.179 |
+| tt, 70 C, 1.32 V | 0.827 | 84.6 | 81.0 | 0.179 |
+| slow, 0 C, 1.32 V | 0.666 | 88.6 | 88.7 | 0.140 |
+| slow, 70 C, 1.08 V | 0.538 | 82.8 | 80.6 | 0.181 |
+| slow, 70 C, 1.32 V | 0.778 | 85.0 | 82.1 | 0.181 |
+| fast, 0 C, 1.08 V | 0.528 | 80.8 | 84.1 | 0.138 |
+| fast, 0 C, 1.32 V | 0.768 | 84.1 | 84.5 | 0.138 |
+| fast, 70 C, 1.08 V | 0.637 | 78.0 | 76.3 | 0.178 |
 
-The slow_cold and fast_hot rows already stand for slow at 0 C and 1.08 V and for fast at 70 C and 1.32 V. Gain is 71.6 dB or more everywhere, against the 66 dB budget in the front end architecture (Budgets). The tail VSD is 0.138 V or more. The smallest saturation margin (VDS minus VDSAT) in the OTA is 29 mV, on the PMOS mirror at fast_hot and 0 C.
+The slow_cold and fast_hot rows already stand for slow at 0 C and 1.08 V and for fast at 70 C and 1.32 V. Gain is 75.5 dB or more everywhere, against the 66 dB budget in the front end architecture (Budgets), and the stacks gave 4 to 10 dB more than the long single devices. The tail VSD is 0.138 V or more. The saturation margin (VDS minus VDSAT) of the top device of the PMOS output stacks (XM11, XM12A to XM12D) is 9.6 to 11.7 mV at slow_cold, -1.0 to -3.3 mV at tt and -18.1 to -21.1 mV at fast_hot, and that of the NMOS output stacks (XM5, XM6A to XM6D, XM8A to XM8E) falls to -9.0 mV at fast_hot, 70 C, 1.08 V. The front end architecture asks for every leg in saturation, so signoff/pending lists this. Every other device keeps 19 mV or more.
 
 ## Transconductance, input capacitance and mirror poles
 
@@ -52,14 +52,14 @@ These come from benches/blocks/ota_pre_ol.sp. Gm is read at 10 Hz with OUT short
 
 | Figure | tt | slow_cold | fast_hot | Range over all conditions |
 |---|---|---|---|---|
-| Gm high (uS) | 2.87 | 3.17 | 2.41 | 2.40 to 3.19 |
-| Gm low (uS) | 0.579 | 0.639 | 0.491 | 0.489 to 0.644 |
-| Gm ratio | 4.95 | 4.97 | 4.91 | 4.91 to 4.97 |
-| PLUS capacitance (pF) | 1.62 | 1.57 | 1.71 | 1.57 to 1.71 |
-| MINUS capacitance (pF) | 1.60 | 1.56 | 1.66 | 1.56 to 1.66 |
-| Lowest mirror pole (kHz) | 26.2 | 27.8 | 23.3 | 23.1 to 27.9 |
+| Gm high (uS) | 2.89 | 3.22 | 2.38 | 2.37 to 3.23 |
+| Gm low (uS) | 0.583 | 0.647 | 0.485 | 0.484 to 0.650 |
+| Gm ratio | 4.96 | 4.98 | 4.90 | 4.90 to 4.98 |
+| PLUS capacitance (pF) | 1.61 | 1.55 | 1.69 | 1.55 to 1.69 |
+| MINUS capacitance (pF) | 1.59 | 1.54 | 1.65 | 1.54 to 1.65 |
+| Lowest mirror pole (kHz) | 25.3 | 27.4 | 22.2 | 22.0 to 27.5 |
 
-Gm follows 1/(n UT), so it falls by 22 to 23 % from 0 C to 70 C at every process corner, and by about 14 % from 27 C to 70 C at tt.
+Gm follows 1/(n UT), so it falls by 23 to 24 % from 0 C to 70 C at every process corner, and by about 15 % from 27 C to 70 C at tt.
 
 ## Noise
 
@@ -67,13 +67,13 @@ benches/blocks/ota_pre_noise.sp runs .noise from 1 to 150 Hz in high mode with t
 
 | Corner and condition | 1 Hz (nV/rtHz) | 100 Hz (nV/rtHz) | 1 to 150 Hz (uVrms) |
 |---|---|---|---|
-| tt | 1150 | 181 | 3.11 |
-| slow_cold | 1106 | 165 | 2.91 |
-| fast_hot | 1245 | 209 | 3.49 |
+| tt | 1182 | 182 | 3.19 |
+| slow_cold | 1135 | 167 | 2.99 |
+| fast_hot | 1283 | 211 | 3.58 |
 
 The noise bench was not run at the 0 C, 70 C, 1.08 V and 1.32 V conditions, so there is no noise figure for them.
 
-The OTA misses the noise budget of the front end architecture (Budgets), which is 2.6 uVrms at tt and 3.5 uVrms at 70 C, by 0.5 uVrms at tt. At fast_hot, the only 70 C point that was run, it gives 3.49 uVrms and stays within the 70 C figure by 0.01 uVrms. The bench prints only the total, so a split between the input pair and the mirror flicker was not run. Longer mirror devices would lower the mirror flicker only by moving the mirror poles below 20 kHz, and narrower ones would push VDSAT past the headroom.
+The OTA misses the noise budget of the front end architecture (Budgets), which is 2.6 uVrms at tt and 3.5 uVrms at 70 C, by 0.6 uVrms at tt. At fast_hot, the only 70 C point that was run, it gives 3.58 uVrms and misses the 70 C figure by 0.08 uVrms. The bench prints only the total, so a split between the input pair and the mirror flicker was not run. Longer mirror devices would lower the mirror flicker only by moving the mirror poles below 20 kHz, and narrower ones would push VDSAT past the headroom.
 
 ## Supply currents
 
@@ -81,14 +81,14 @@ These come from benches/blocks/ota_pre_op.sp. The bias current excludes IREF and
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| OTA, high mode (uA) | 0.474 | 0.472 | 0.473 |
-| OTA, low mode (uA) | 0.381 | 0.379 | 0.381 |
-| Bias (uA) | 0.126 | 0.121 | 0.138 |
-| VDD total from the transient, high mode (uA) | 0.731 | 0.723 | 0.742 |
-| IPR sink (nA) | 10.03 | 9.99 | 10.07 |
-| IB2 sink (nA) | 20.07 | 19.98 | 20.14 |
+| OTA, high mode (uA) | 0.473 | 0.474 | 0.466 |
+| OTA, low mode (uA) | 0.380 | 0.380 | 0.375 |
+| Bias (uA) | 0.127 | 0.122 | 0.140 |
+| VDD total from the transient, high mode (uA) | 0.731 | 0.726 | 0.737 |
+| IPR sink (nA) | 10.03 | 9.99 | 10.06 |
+| IB2 sink (nA) | 20.06 | 19.98 | 20.13 |
 
-The bias current stays between 0.121 and 0.138 uA over all conditions.
+The bias current stays between 0.122 and 0.140 uA over all conditions.
 
 ## What was not run
 

@@ -31,11 +31,11 @@ The cells are lecbio_ota_miller and lecbio_pseudores. The stage2_ac, stage2_larg
 | OTA open-loop gain (dB) | 66.1 | 66.0 | 65.0 | benches/blocks/miller_ol.sp | |
 | OTA unity-gain frequency into 4 pF (kHz) | 36.5 | 32.3 | 43.5 | benches/blocks/miller_ol.sp | |
 | midband gain at 10 Hz (dB) | 12.02 | 12.02 | 12.015 | benches/blocks/stage2_ac.sp | 12.04 within 0.1 |
-| closed-loop bandwidth (kHz) | 9.11 | 7.62 | 11.5 | benches/blocks/stage2_ac.sp | at least 3 |
+| closed-loop bandwidth (kHz) | 9.06 | 7.62 | 11.5 | benches/blocks/stage2_ac.sp | at least 3 |
 | high-pass corner (Hz) | 0.041 | 0.034 | 0.122 | benches/blocks/stage2_ac.sp | near 0.04 at tt, at most 0.5 |
-| OUT DC level less VCM (mV) | -0.33 | -0.18 | 6.2 | benches/blocks/stage2_ac.sp | within 30 |
+| OUT DC level less VCM (mV) | -0.34 | -0.17 | 6.2 | benches/blocks/stage2_ac.sp | within 30 |
 | phase margin of the stage-2 loop (deg) | 77.9 | 80.7 | 75.1 | benches/blocks/stage2_loop.sp | at least 60 |
-| loop unity-gain frequency (kHz) | 16.1 | 14.0 | 19.7 | benches/blocks/stage2_loop.sp | |
+| loop unity-gain frequency (kHz) | 16.0 | 14.0 | 19.4 | benches/blocks/stage2_loop.sp | |
 | OUT mean shift, 100 mV peak at 10 Hz (mV) | -0.38 | 0.77 | -1.7 | benches/blocks/stage2_large.sp | within 30 |
 | distortion, 100 mV peak at 10 Hz (%) | 0.022 | 0.023 | 0.035 | benches/blocks/stage2_large.sp | |
 | OUT lowest and highest, full-scale sine (V) | 0.136, 1.063 | 0.138, 0.944 | 0.134, 1.183 | benches/blocks/stage2_swing.sp | 0.13 and VDD less 0.13 |
