@@ -9,7 +9,8 @@ Xprbias VDD VSS VCTRL VREF VCM IPR VG1 VG2 lecbio_prbias
 Xcore VDD VSS INP INN VPRE VPRE VREF VG1 MODE_BUF MODE_INV VTAIL VCASN VCASP lecbio_preamp_core
 
 * preamp load C_Lx
-* 2 pF with the 16 pF of stage 2 puts the upper corner at the geometric centre of each window
+* 0.6 pF with the 16 pF of stage 2 puts the upper corner of the drawn core near the geometric
+* centre of each window, since the array shield loads the input nodes.
 XCL VPRE VSS cap_cmim w=19.8u l=19.8u
 
 * second stage
