@@ -43,6 +43,9 @@ set noaskquit
 set core = xcore
 
 * high mode, 1 to 150 Hz
+* The noise analysis takes its own operating point, and this bench has no schematic device on a
+* pseudo-resistor node to read it back from, so a transient fallback there is caught only by the
+* sign-off's note and not by benches/rest.ctl.
 .include benches/settle.ctl
 * The integrated noise is read from the current plot, because its plot name moves
 * when an earlier operating point fell back to a transient.

@@ -257,6 +257,19 @@ proc reach {tracks_var net x} {
     }
 }
 
+# row of single-finger devices centred on row_cy, each entry name type x w l pins
+proc place_row {extent_var row_cy tracks devices} {
+    upvar $extent_var extent
+    foreach {name type x w l pins} $devices {
+        set probe [device probe $type 0 0 $w $l 1]
+        set height [expr {[dict get $probe y1] - [dict get $probe y0]}]
+        select cell probe
+        delete
+        set dev [small_device $name $type $x [expr {$row_cy - $height / 2.0}] $w $l $pins $tracks]
+        foreach net $pins {reach extent $net [expr {[dict get $dev x1] + 1.0}]}
+    }
+}
+
 # draw tracks from the left trunks to the farthest stub
 proc draw_tracks {tracks extent} {
     global trunk
@@ -280,7 +293,7 @@ set nets {OUT VCASN NX PD NY NSW MODE_BUF DP PSW MODE_INV VSS SHIFT GFB}
 set tracks [channel [expr {$y + 11.3}] $nets]
 set row_cy [expr {$y + 5.37}]
 set extent [dict create]
-foreach {name type x w l pins} {
+place_row extent $row_cy $tracks {
     XM7 sg13_lv_nmos 56.0 10 2 {OUT VCASN NX}
     XM9 sg13_lv_nmos 64.0 10 2 {PD VCASN NY}
     XS1 sg13_lv_nmos 72.0 0.15 1 {NSW MODE_BUF DP}
@@ -288,14 +301,6 @@ foreach {name type x w l pins} {
     XS2 sg13_hv_nmos 90.0 0.3 1 {NSW MODE_INV VSS}
     XLN1 sg13_hv_nmos 100.0 4 2 {SHIFT SHIFT VSS}
     XLN2 sg13_hv_nmos 108.0 4 2 {GFB SHIFT VSS}
-} {
-    # centre every device on the row
-    set probe [device probe $type 0 0 $w $l 1]
-    set height [expr {[dict get $probe y1] - [dict get $probe y0]}]
-    select cell probe
-    delete
-    set dev [small_device $name $type $x [expr {$row_cy - $height / 2.0}] $w $l $pins $tracks]
-    foreach net $pins {reach extent $net [expr {[dict get $dev x1] + 1.0}]}
 }
 rect metal1 53.0 [expr {$tap_y - 0.15}] 54.2 [expr {$tap_y + 0.15}]
 lift 53.2 $tap_y
@@ -500,17 +505,10 @@ set nets {OUT VCASP PX PSW MODE_INV PD MODE_BUF VDD SHIFT VG VREF GFB FB}
 set tracks [channel [expr {$y + 11.3}] $nets]
 set row_cy [expr {$y + 5.37}]
 set extent [dict create]
-foreach {name type x w l pins} {
+place_row extent $row_cy $tracks {
     XM13 sg13_lv_pmos 56.0 10 2 {OUT VCASP PX}
     XS3 sg13_lv_pmos 63.0 0.15 1 {PSW MODE_INV PD}
     XS5 sg13_hv_pmos 75.0 0.3 1 {PSW MODE_BUF VDD}
-} {
-    set probe [device probe $type 0 0 $w $l 1]
-    set height [expr {[dict get $probe y1] - [dict get $probe y0]}]
-    select cell probe
-    delete
-    set dev [small_device $name $type $x [expr {$row_cy - $height / 2.0}] $w $l $pins $tracks]
-    foreach net $pins {reach extent $net [expr {[dict get $dev x1] + 1.0}]}
 }
 foreach {name x drain source well x0 x1} {
     XLA 86.0 SHIFT VREF VREF 85.0 111.0
