@@ -67,7 +67,7 @@ You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Magic, a Python with th
 | Command | What it does |
 |---|---|
 | `make` | builds the core and runs every bench of the whole front end at tt (`make CORNER=slow_cold` for another corner) |
-| `make test` | what CI runs: the build, the own tests, then `signoff run` on each configuration in signoff/, then signoff/pending. Three runs of .ci/run on a fresh clone took 15 to 19 minutes on 8 cores |
+| `make test` | what CI runs: the build, the own tests, then `signoff run` on each configuration in signoff/, then signoff/pending. Two runs of .ci/run on a fresh clone took 15 and 19 minutes on 8 cores |
 | `make layout` | draws the preamp core into build/layout/ and prints its margins to two kit rules |
 | `make extract` | extracts the drawn core, merges each device's fingers and prints the balance of the two input nodes |
 | `make layout-png` | renews doc/layout.png from the drawn core |
