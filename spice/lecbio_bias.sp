@@ -1,6 +1,6 @@
 * Bias
 
-* NMOS cascode gate diode, 0.15 um by 70 um
+* NMOS cascode gate diode, 0.15 um by 80 um
 .subckt lecbio_bias_casn_diode D G S B
 XU1 D G N1 B sg13_lv_nmos w=0.15u l=10u
 XU2 N1 G N2 B sg13_lv_nmos w=0.15u l=10u
@@ -8,15 +8,17 @@ XU3 N2 G N3 B sg13_lv_nmos w=0.15u l=10u
 XU4 N3 G N4 B sg13_lv_nmos w=0.15u l=10u
 XU5 N4 G N5 B sg13_lv_nmos w=0.15u l=10u
 XU6 N5 G N6 B sg13_lv_nmos w=0.15u l=10u
-XU7 N6 G S B sg13_lv_nmos w=0.15u l=10u
+XU7 N6 G N7 B sg13_lv_nmos w=0.15u l=10u
+XU8 N7 G S B sg13_lv_nmos w=0.15u l=10u
 .ends lecbio_bias_casn_diode
 
-* PMOS cascode gate diode, 0.2 um by 40 um
+* PMOS cascode gate diode, 0.18 um by 50 um
 .subckt lecbio_bias_casp_diode D G S B
-XU1 D G N1 B sg13_lv_pmos w=0.2u l=10u
-XU2 N1 G N2 B sg13_lv_pmos w=0.2u l=10u
-XU3 N2 G N3 B sg13_lv_pmos w=0.2u l=10u
-XU4 N3 G S B sg13_lv_pmos w=0.2u l=10u
+XU1 D G N1 B sg13_lv_pmos w=0.18u l=10u
+XU2 N1 G N2 B sg13_lv_pmos w=0.18u l=10u
+XU3 N2 G N3 B sg13_lv_pmos w=0.18u l=10u
+XU4 N3 G N4 B sg13_lv_pmos w=0.18u l=10u
+XU5 N4 G S B sg13_lv_pmos w=0.18u l=10u
 .ends lecbio_bias_casp_diode
 
 * VCM divider diode, 0.15 um by 100 um
@@ -57,13 +59,15 @@ XP5A VTAIL VTAIL P5 VDD sg13_lv_pmos w=8u l=8u
 XP5B P5 VTAIL VDD VDD sg13_lv_pmos w=8u l=8u
 
 * NMOS cascode gate
-* long diode whose overdrive sets the mirror VDS near VDSAT plus 80 mV
+* long diode whose overdrive leaves the output mirrors' top devices 5 mV or more in saturation
+* and the cascodes 19 mV or more, the two ends meeting at fast 0 C and slow 70 C
 XP6A VCASN VTAIL P6 VDD sg13_lv_pmos w=8u l=8u
 XP6B P6 VTAIL VDD VDD sg13_lv_pmos w=8u l=8u
 XN6 VCASN VCASN VSS VSS lecbio_bias_casn_diode
 
 * PMOS cascode gate
-* sized to share the PMOS headroom at fast_hot
+* sized to share the PMOS headroom at fast_hot: 12 mV or more for the mirror top devices
+* and for the cascodes, which meet at fast 0 C and 70 C
 XN7A VCASP IREF N7 VSS sg13_hv_nmos w=0.5u l=10u m=2
 XN7B N7 IREF VSS VSS sg13_hv_nmos w=0.5u l=10u m=2
 XP7 VCASP VCASP VDD VDD lecbio_bias_casp_diode
