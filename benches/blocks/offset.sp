@@ -19,5 +19,14 @@ let preamp_offset_mv = (v(xdut.vpre) - v(xdut.vref))*1000
 let out_offset_mv = (v(out) - v(xdut.vcm))*1000
 echo "preamp_offset_mv = $&preamp_offset_mv"
 echo "out_offset_mv = $&out_offset_mv"
+
+* parts of OUT's offset
+* the feedback pair's drop, stage 2's input offset and the balancing pair's drop add up to it
+let fb_drop_mv = (v(out) - v(xdut.xstage2.inv))*1000
+let stage2_input_mv = (v(xdut.xstage2.inv) - v(xdut.xstage2.ninp))*1000
+let balance_drop_mv = (v(xdut.xstage2.ninp) - v(xdut.vcm))*1000
+echo "fb_drop_mv = $&fb_drop_mv"
+echo "stage2_input_mv = $&stage2_input_mv"
+echo "balance_drop_mv = $&balance_drop_mv"
 .endc
 .end

@@ -75,3 +75,19 @@ A transient of the whole front end with a -300 mV step on INN stops with a time 
 
 ## Tuning ratio read against a peak at the sweep's end
 The tune bench swept only to 10 Hz. With VCTRL at VDD the high-pass corner lies near 3 Hz, so the gain may still rise at the sweep's end, and the peak that the corner is taken from is then not the passband's. A low-mode sweep to 10 kHz (`make curves`, benches/datasheet/fhp_vctrl.sp, extracted core) gave a ratio of 9.46 at fast_hot where the bench gave 9.73 in high mode. The two runs differ in mode as well, so they do not separate the causes. The bench now sweeps to 1 kHz and gives 9.79 at fast_hot (`make test` at commit b31231a), still short of the stretch row's 10.
+
+## Preamp output mirrors below saturation at the fast corner
+The top devices of the PMOS output mirror stacks of ota_pre sat 2.4 mV below saturation at tt and 18 to 21 mV below it at fast_hot, and those of the NMOS output stacks up to 9.0 mV below it at fast 70 C 1.08 V, while the cascodes XM7, XM9 and XM13 kept 36 mV or more (benches/blocks/ota_pre_op.sp, schematic). The cascode gates left the mirrors too little of the headroom. The NMOS cascode gate diode in lecbio_bias is now 0.15 um by 80 um (was 70 um), which raises VCASN by about 15 mV, and the PMOS one 0.18 um by 50 um (was 0.2 um by 40 um), which lowers VCASP by about 36 mV. Over the three corners at 0 and 70 C and 1.08 and 1.32 V the lowest margins are now 5.3 mV for the NMOS mirrors (fast, 0 C, 1.08 V), 15.0 mV for the PMOS mirrors (fast, 0 C), 12.5 mV for the PMOS cascode (fast, 70 C) and 19.5 mV for the NMOS cascodes (slow, 70 C, 1.08 V) (`make runs`, doc/runs/results/ota_pre_op.txt).
+
+## Second-stage output offset over mismatch
+OUT's offset reached 52.0 mV in the worst of 30 mismatch samples at fast_hot (`make mismatch`, extracted core). benches/blocks/offset.sp now splits it into the feedback pair's drop, stage 2's input offset and the balancing pair's drop. At fast_hot the input offset spreads with a sigma of 9.3 mV, and the two pairs' drops average -39.6 and +47.4 mV with a sigma of about 9 mV each. The LV NMOS input pair of 0.5 um by 1 um passes about 90 fA out of each gate there, nearly all of it gate-to-drain overlap current with 0.42 V across it (ngspice `show` on the device at fast_hot: igd -106 fA, igs +15 fA, igcs and igcd +9 fA each). That is several times the current that a 1 TOhm pair carries in its linear range, so each pair drops its voltage in its exponential part, where the drop follows the threshold mismatch of its devices and no longer cancels between the two sides.
+
+Attempts, each on a copy of lecbio_ota_miller with the sign-off's cells and options and 30 samples at fast_hot from the sign-off's fixed seeds, none taken into the design:
+
+1. A longer input pair of 0.5 um by 1.5, 2 and 2.5 um: 42.4, 39.4 and 42.3 mV worst. At 4 um the channel current turns the gate current round, into the gate. Both pairs then have to feed it from their low-impedance end, where the device at that end has a fixed gate-source voltage and carries only its saturation current, and OUT's offset reached 381 mV.
+2. Narrower pairs of 0.15 and 0.3 um by 4 um, for less overlap: their gate current flows into the gate, the balancing pair dropped 350 and 157 mV, and OUT's offset reached 645 and 606 mV.
+3. A thick-oxide sg13_hv_nmos pair of 10 um by 1 um: no gate current and 0.07 mV at OUT at tt and fast_hot without mismatch, but no operating point at slow_cold, where its gate-source voltage leaves the tail no headroom below VCM, as the front end architecture says.
+4. An LV PMOS pair of 2 um by 2 um over an NMOS mirror: its gate current pulled the balancing node 0.44 V down at fast_hot, and tt and slow_cold had no operating point.
+5. PMOS mirror and output devices of 0.5 um by 10 um, which lower the pair's drains by about 0.1 V, with the 0.5 um by 2 um pair: 27.1 mV at fast_hot, 9.2 mV at tt and 15.0 mV at slow_cold, but 3 of the 30 slow_cold samples found no operating point with any gmin stepping factor (the input nodes fell to about 6 mV). With the 0.5 um by 1 um pair it gave 49.7 mV at fast_hot.
+
+OUT's offset stays listed in signoff/pending. What is left is a gate current far below the pair's linear current at every corner, for example cascodes that hold the input pair's drains near its gates, a feedback pair that conducts alike both ways, or a trim.

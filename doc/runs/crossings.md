@@ -46,14 +46,14 @@ The margin is VDS less VDSAT. For a series stack it is the margin of the top dev
 
 | Crossing | VREF (V) | Tail VSD (V) | OTA high mode (uA) | Bias (uA) | Lowest margins (mV) |
 |---|---|---|---|---|---|
-| ss_cold | 0.426 | 0.140 | 0.474 | 0.122 | XM11 9.6, XM5 46.7 |
-| ff_hot_low | 0.637 | 0.178 | 0.465 | 0.133 | XM11 -18.1, XM8A -9.0, XM5 -5.5 |
-| ss_bcs_cold | 0.546 | 0.140 | 0.475 | 0.123 | XM11 9.8, XM5 50.4 |
-| ss_bcs_hot | 0.658 | 0.181 | 0.477 | 0.124 | XM11 11.6, XM8A 49.5 |
-| ff_wcs_cold | 0.648 | 0.138 | 0.467 | 0.133 | XM11 -21.0, XM8A -5.5, XM5 -4.9 |
-| ff_wcs_hot | 0.757 | 0.178 | 0.465 | 0.137 | XM11 -18.1, XM8A -5.8, XM5 -2.5 |
+| ss_cold | 0.426 | 0.140 | 0.474 | 0.122 | XM7 35.1, XM11 50.9, XM5 60.5 |
+| ff_hot_low | 0.637 | 0.178 | 0.465 | 0.133 | XM8A 6.9, XM5 10.2, XM13 12.7, XM11 25.2 |
+| ss_bcs_cold | 0.546 | 0.140 | 0.475 | 0.123 | XM11 51.1, XM5 64.2 |
+| ss_bcs_hot | 0.658 | 0.181 | 0.477 | 0.124 | XM11 60.6, XM8A 66.2, XM13 67.2 |
+| ff_wcs_cold | 0.648 | 0.138 | 0.467 | 0.133 | XM8A 7.9, XM5 8.3, XM11 15.2 |
+| ff_wcs_hot | 0.757 | 0.178 | 0.466 | 0.137 | XM8A 10.1, XM13 12.6, XM5 13.3 |
 
-XM12A matches XM11 and XM6A matches XM5 to 0.1 mV in every run. The block still works at every crossing, but at the three fast crossings the top devices of the output-leg mirror stacks leave saturation. The PMOS output stacks (XM11, XM12A to XM12D) lie 18 to 21 mV below it and the NMOS output and crossing stacks (XM5, XM6A to XM6D, XM8A to XM8E) 2.4 to 9.0 mV below it. That misses the front end architecture's budget for the preamp output (Budgets), which asks for every leg in saturation. The cascodes XM7, XM9 and XM13 keep 49 mV or more of margin and the tail's top device XMTA 25 mV or more, and the gain and the corners above still meet their limits there. The same bench run by hand at the sign-off's corners, not recorded in doc/runs/results, shows where this starts. `signoff sim benches/blocks/ota_pre.toml ota_pre_op --corner tt` gives XM11 -2.4 mV, and the same at fast_hot gives XM11 -18.1 mV, XM8A -3.1 mV and XM5 0.1 mV. The PMOS output stack thus leaves saturation at the sign-off's fast corner already, and the crossings take the NMOS stacks up to 6 mV further. No circuit was changed for this note.
+This table was taken again after the cascode gate diodes of lecbio_bias were resized (doc/failures.md), at commit 11e3114, with `signoff sim benches/crossings.toml ota_pre_op --corner CROSSING -j 1` at each crossing, schematic. Those six runs are not in doc/runs/results/crossings.txt, which holds the earlier run of `make crossings`. In that run the top devices of the output-leg mirror stacks left saturation at the three fast crossings: the PMOS output stacks (XM11, XM12A to XM12D) by 18 to 21 mV and the NMOS output and crossing stacks (XM5, XM6A to XM6D, XM8A to XM8E) by 2.4 to 9.0 mV. Now every leg keeps 6.9 mV or more of margin at every crossing, and the cascodes XM7, XM9 and XM13 12.6 mV or more. XM12A matches XM11 and XM6A matches XM5 to 0.1 mV in every run. The other benches of this note were not run again after the change.
 
 ## Pseudo-resistors and their gate bias
 

@@ -4,7 +4,7 @@ The preamp OTA (lecbio_ota_pre) is a current-mirror OTA with an sg13_hv_pmos inp
 
 The figures in this note come from the runs recorded in doc/runs/results, written by `make runs`, on the schematic with estimated wire loads. Each run is `signoff sim benches/blocks/ota_pre.toml BENCH --corner CORNER` at tt, slow_cold and fast_hot. The operating-point and open-loop benches were also run at 0 C, 70 C, 1.08 V and 1.32 V on each corner with `--at temp=0,70 --at vdd=1.08,1.32`. The noise bench was run at the three corners only.
 
-Each long mirror device is a series stack of 10 um devices (lecbio_ota_pre_nunit and lecbio_ota_pre_punit, and the diode stacks of lecbio_bias). benches/blocks/ota_pre_op.sp reads a stack's saturation margin on its top device and a leg's current as the sum of its units. The runs were recorded at commit dc31521.
+Each long mirror device is a series stack of 10 um devices (lecbio_ota_pre_nunit and lecbio_ota_pre_punit, and the diode stacks of lecbio_bias). benches/blocks/ota_pre_op.sp reads a stack's saturation margin on its top device and a leg's current as the sum of its units. The operating-point, open-loop and noise runs were recorded at commit 11e3114, after the cascode bias change, and the others at commit dc31521.
 
 ## Ports
 
@@ -30,21 +30,21 @@ The gain bench holds OUT at VREF with a 1e18 H servo inductor to MINUS, drives P
 
 | Corner and condition | VREF (V) | Gain high (dB) | Gain low (dB) | Tail VSD (V) |
 |---|---|---|---|---|
-| tt | 0.638 | 86.4 | 86.2 | 0.154 |
-| slow_cold | 0.426 | 86.7 | 86.3 | 0.140 |
-| fast_hot | 0.877 | 80.0 | 75.5 | 0.178 |
-| tt, 0 C, 1.08 V | 0.477 | 86.4 | 87.0 | 0.139 |
-| tt, 0 C, 1.32 V | 0.717 | 88.9 | 88.8 | 0.139 |
-| tt, 70 C, 1.08 V | 0.587 | 82.4 | 80.1 | 0.179 |
-| tt, 70 C, 1.32 V | 0.827 | 84.6 | 81.0 | 0.179 |
-| slow, 0 C, 1.32 V | 0.666 | 88.6 | 88.7 | 0.140 |
-| slow, 70 C, 1.08 V | 0.538 | 82.8 | 80.6 | 0.181 |
-| slow, 70 C, 1.32 V | 0.778 | 85.0 | 82.1 | 0.181 |
-| fast, 0 C, 1.08 V | 0.528 | 80.8 | 84.1 | 0.138 |
-| fast, 0 C, 1.32 V | 0.768 | 84.1 | 84.5 | 0.138 |
-| fast, 70 C, 1.08 V | 0.637 | 78.0 | 76.3 | 0.178 |
+| tt | 0.637 | 87.3 | 86.2 | 0.154 |
+| slow_cold | 0.426 | 86.9 | 84.6 | 0.140 |
+| fast_hot | 0.877 | 82.3 | 74.7 | 0.178 |
+| tt, 0 C, 1.08 V | 0.477 | 87.3 | 87.0 | 0.139 |
+| tt, 0 C, 1.32 V | 0.717 | 89.7 | 88.7 | 0.139 |
+| tt, 70 C, 1.08 V | 0.587 | 83.3 | 79.5 | 0.179 |
+| tt, 70 C, 1.32 V | 0.827 | 85.4 | 80.4 | 0.179 |
+| slow, 0 C, 1.32 V | 0.666 | 88.8 | 88.7 | 0.140 |
+| slow, 70 C, 1.08 V | 0.538 | 83.1 | 80.2 | 0.181 |
+| slow, 70 C, 1.32 V | 0.778 | 85.2 | 81.9 | 0.181 |
+| fast, 0 C, 1.08 V | 0.528 | 85.1 | 84.6 | 0.138 |
+| fast, 0 C, 1.32 V | 0.768 | 88.0 | 85.0 | 0.138 |
+| fast, 70 C, 1.08 V | 0.637 | 80.8 | 75.3 | 0.178 |
 
-The slow_cold and fast_hot rows already stand for slow at 0 C and 1.08 V and for fast at 70 C and 1.32 V. Gain is 75.5 dB or more everywhere, against the 66 dB budget in the front end architecture (Budgets), and the stacks gave 4 to 10 dB more than the long single devices. The tail VSD is 0.138 V or more. The saturation margin (VDS minus VDSAT) of the top device of the PMOS output stacks (XM11, XM12A to XM12D) is 9.6 to 11.7 mV at slow_cold, -1.0 to -3.3 mV at tt and -18.1 to -21.1 mV at fast_hot, and that of the NMOS output stacks (XM5, XM6A to XM6D, XM8A to XM8E) falls to -9.0 mV at fast_hot, 70 C, 1.08 V. The front end architecture asks for every leg in saturation, so signoff/pending lists this. Every other device keeps 19 mV or more.
+The slow_cold and fast_hot rows already stand for slow at 0 C and 1.08 V and for fast at 70 C and 1.32 V. Gain is 74.7 dB or more everywhere, against the 66 dB budget in the front end architecture (Budgets), and the stacks gave 4 to 10 dB more than the long single devices. The tail VSD is 0.138 V or more. The saturation margin (VDS minus VDSAT) of the top device of the NMOS output stacks (XM5, XM6A to XM6D, XM8A to XM8E) is 5.3 mV or more, lowest at fast, 0 C, 1.08 V, and that of the PMOS output stacks (XM11, XM12A to XM12D) 15.0 mV or more, lowest at fast and 0 C. The cascodes keep 12.5 mV or more (XM13 at fast_hot) and 19.5 mV or more (XM9 at slow, 70 C, 1.08 V), so every leg is in saturation, as the front end architecture asks. Every other device keeps 14 mV or more. An earlier cascode bias left the PMOS output stacks 18 to 21 mV and the NMOS ones up to 9 mV below saturation at fast_hot (doc/failures.md).
 
 ## Transconductance, input capacitance and mirror poles
 
@@ -52,12 +52,12 @@ These come from benches/blocks/ota_pre_ol.sp. Gm is read at 10 Hz with OUT short
 
 | Figure | tt | slow_cold | fast_hot | Range over all conditions |
 |---|---|---|---|---|
-| Gm high (uS) | 2.89 | 3.22 | 2.38 | 2.37 to 3.23 |
-| Gm low (uS) | 0.583 | 0.647 | 0.485 | 0.484 to 0.650 |
-| Gm ratio | 4.96 | 4.98 | 4.90 | 4.90 to 4.98 |
+| Gm high (uS) | 2.90 | 3.23 | 2.40 | 2.39 to 3.24 |
+| Gm low (uS) | 0.583 | 0.647 | 0.487 | 0.485 to 0.650 |
+| Gm ratio | 4.97 | 4.99 | 4.93 | 4.93 to 4.99 |
 | PLUS capacitance (pF) | 1.61 | 1.55 | 1.69 | 1.55 to 1.69 |
 | MINUS capacitance (pF) | 1.59 | 1.54 | 1.65 | 1.54 to 1.65 |
-| Lowest mirror pole (kHz) | 25.3 | 27.4 | 22.2 | 22.0 to 27.5 |
+| Lowest mirror pole (kHz) | 25.3 | 27.5 | 22.2 | 22.1 to 27.6 |
 
 Gm follows 1/(n UT), so it falls by 23 to 24 % from 0 C to 70 C at every process corner, and by about 15 % from 27 C to 70 C at tt.
 
@@ -69,7 +69,7 @@ benches/blocks/ota_pre_noise.sp runs .noise from 1 to 150 Hz in high mode with t
 |---|---|---|---|
 | tt | 1182 | 182 | 3.19 |
 | slow_cold | 1135 | 167 | 2.99 |
-| fast_hot | 1283 | 211 | 3.58 |
+| fast_hot | 1282 | 211 | 3.58 |
 
 The noise bench was not run at the 0 C, 70 C, 1.08 V and 1.32 V conditions, so there is no noise figure for them.
 
