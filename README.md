@@ -21,30 +21,30 @@ doc/datasheet.md is the datasheet for a chip team that integrates the IP, with i
 
 ## Results
 
-Every figure below is the worst over the tt, slow_cold and fast_hot corners, and over 0 and 70 C and 1.08 and 1.32 V on each corner where the row has those conditions. They come from the sign-off runs that `make test` makes (`signoff run signoff/lecbio.toml` and `signoff run signoff/lecbio_preamp_core.toml`), at commit b31231a. The preamp core is simulated from its extracted layout in every row, and the bias, gate-bias and second-stage blocks from their schematics with estimated wire loads. The noise row is an estimate from .noise.
+Every figure below is the worst over the tt, slow_cold and fast_hot corners, and over 0 and 70 C and 1.08 and 1.32 V on each corner where the row has those conditions. They come from the sign-off runs that `make test` makes, `signoff run signoff/lecbio.toml` and `signoff run signoff/lecbio_preamp_core.toml`, run at commit 11e3114. The preamp core is simulated from its extracted layout in every row, and the bias, gate-bias and second-stage blocks from their schematics with estimated wire loads. The noise row is an estimate from .noise.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
-| Midband gain, low mode | 51 to 53 dB | 51.97 dB | fast_hot, 70 C, 1.32 V |
-| Midband gain, high mode | 51 to 53 dB | 51.99 dB | fast_hot, 70 C, 1.08 V |
-| Upper corner, low mode | 30 to 60 Hz | 34.7 to 52.9 Hz | slow_cold 70 C, fast_hot 0 C |
-| Upper corner, high mode | 150 to 300 Hz | 171.4 to 259.4 Hz | slow_cold 70 C, fast_hot 0 C |
+| Midband gain, low mode | 51 to 53 dB | 51.95 dB | fast_hot, 70 C, 1.32 V |
+| Midband gain, high mode | 51 to 53 dB | 52.03 dB | fast_hot, 70 C, 1.08 V |
+| Upper corner, low mode | 30 to 60 Hz | 34.8 to 53.0 Hz | slow_cold 70 C, fast_hot 0 C |
+| Upper corner, high mode | 150 to 300 Hz | 171.8 to 261.9 Hz | slow_cold 70 C, fast_hot 0 C |
 | High-pass corner at the default VCTRL | at most 0.5 Hz | 0.157 Hz | fast_hot, 70 C, 1.32 V |
-| Input-referred noise, 1 to 150 Hz, high mode, whole front end | at most 5 uVrms | 4.47 uVrms | fast_hot, 70 C, 1.08 V |
-| Input-referred noise, the core alone with its next stage as load | at most 5 uVrms | 4.33 uVrms | fast_hot, 70 C, 1.08 V |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 60 dB | 79.3 dB | fast_hot, sample 13 |
+| Input-referred noise, 1 to 150 Hz, high mode, whole front end | at most 5 uVrms | 4.47 uVrms | slow_cold, 70 C, 1.08 V |
+| Input-referred noise, the core alone with its next stage as load | at most 5 uVrms | 4.32 uVrms | fast_hot, 70 C, 1.08 V |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 60 dB | 76.1 dB | fast_hot, sample 3 |
 | Supply power, high mode, IREF included | at most 2.5 uW | 1.02 uW | tt |
-| Gain on the electrode transient | 51 to 53 dB | 51.98 dB | fast_hot |
+| Gain on the electrode transient | 51 to 53 dB | 52.00 dB | fast_hot |
 | Phase margin, preamp loop, low and high mode | at least 60 deg | 90.4 deg | tt, 0 C, 1.32 V |
 | Phase margin, second-stage loop into 4 pF | at least 60 deg | 69.2 deg | fast_hot, 70 C, 1.08 V |
 | DRC and LVS of the drawn core | zero errors, a match | both met | |
-| High-pass tuning ratio over the VCTRL range (stretch) | at least 10 | 9.79 | fast_hot, missed |
+| High-pass tuning ratio over the VCTRL range (stretch) | at least 10 | 9.78 | fast_hot, missed |
 | Noise (stretch) | at most 3 uVrms | 3.60 uVrms at slow_cold, 4.46 at fast_hot | missed |
-| OUT mean after 12 s of a 1 mV peak signal (own row) | within 30 mV of VCM | 70.5 mV | fast_hot, missed |
+| OUT mean after 12 s of a 1 mV peak signal (own row) | within 30 mV of VCM | 71.2 mV | fast_hot, missed |
 | Model's upper corner against the transistors, both modes | within 10 % | 3.23 % | slow_cold, high mode |
 | Model's discharge current of the stepped input node against the transistors (own row) | within a factor of 2 | 1.46 | slow_cold |
 
-The same run prints two recorded figures that have no row. The supply rejection at 50 Hz (psrr_db in the ac bench) lies between 64.6 and 93.7 dB, and OUT's DC level in the electrode transient (out_vcm_mv in the tran bench) lies between -1.2 and 13.1 mV from VCM. With gmin lowered from 1e-16 to 1e-19 S the high-pass corner (fhp_lowgmin_hz) agrees with fhp_hz to three digits in every ac run. doc/runs/devices_in_range.md compares every row with the runs before the devices came into the model's range and before the core was drawn. The rows that are missed or not built are listed, with their reasons, in signoff/pending, which CI prints.
+The same run prints two recorded figures that have no row. The supply rejection at 50 Hz (psrr_db in the ac bench) lies between 64.7 and 95.4 dB, and OUT's DC level in the electrode transient (out_vcm_mv in the tran bench) lies between -1.2 and 13.2 mV from VCM. With gmin lowered from 1e-16 to 1e-19 S the high-pass corner (fhp_lowgmin_hz) agrees with fhp_hz within 0.12 % in every ac run. doc/runs/devices_in_range.md compares every row with the runs before the devices came into the model's range and before the core was drawn. The rows that are missed or not built are listed, with their reasons, in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -59,9 +59,9 @@ The same run prints two recorded figures that have no row. The supply rejection 
 
 ## Control voltage
 
-You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.064 and 0.157 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, extracted core). Raising VCTRL through VCM to VDD steers a 1 nA tail onto a 50 pA floor in the gate bias. The preamp pseudo-resistance then falls by 12 to 22 times (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs` at commit dc31521, schematic), and the high-pass corner of the front end rises by 9.8 to 21.8 times (fhp_ratio of the tune bench in the sign-off run, extracted core). The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
+You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.064 and 0.157 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, extracted core). Raising VCTRL through VCM to VDD steers a 1 nA tail onto a 50 pA floor in the gate bias. The preamp pseudo-resistance then falls by 12 to 22 times (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs` at commit dc31521, schematic), and the high-pass corner of the front end rises by 9.78 to 21.8 times (fhp_ratio of the tune bench in the sign-off run, extracted core). The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
 
-After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. After a 300 mV electrode step the model's OUT is back within 1 mV in 63 to 320 s for a positive step and in 774 to 3421 s for a negative one (`make model` at commit bee03f6, model fitted on the extracted core). A fast-settling path is not built yet, and signoff/pending lists it.
+After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. After a 300 mV electrode step the model's OUT is back within 1 mV in 63 to 319 s for a positive step and in 776 to 3417 s for a negative one (`make model` at commit 0720bd9, model fitted on the extracted core). A fast-settling path is not built yet, and signoff/pending lists it.
 
 ## Using it
 

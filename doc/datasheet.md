@@ -52,30 +52,30 @@ The corners of the sign-off are tt (1.2 V, 27 C), slow_cold (ss devices, 1.08 V,
 
 You tie MODE to VSS for the 40 Hz band or to VDD for the 150 Hz band. Only the upper corner moves with MODE, because the mode pin switches four of the five equal units of each preamp output leg through their gates, so the preamp's transconductance changes by five times and its capacitors stay.
 
-You tie VCTRL to VSS for the default high-pass corner. VCTRL steers a 1 nA tail onto a 50 pA floor in lecbio_prbias, and the pseudo-resistors' current follows the share of a differential pair. The model's fit gives that law as I_S(VCTRL) = I_S0 (1 + K / (1 + exp(-(VCTRL - V_mid) / V_w))), with K = 18.5, V_mid = 0.599 V and V_w = 40 mV at tt, 19.1, 0.537 V and 36 mV at slow_cold, and 5.1, 0.659 V and 47 mV at fast_hot (`make model` at commit bee03f6, extracted core). The law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. From VSS to VDD the high-pass corner rises by 20.3 times at tt, 21.2 times at slow_cold and 9.46 times at fast_hot (`make curves` at commit 2906ad0, low mode, extracted core).
+You tie VCTRL to VSS for the default high-pass corner. VCTRL steers a 1 nA tail onto a 50 pA floor in lecbio_prbias, and the pseudo-resistors' current follows the share of a differential pair. The model's fit gives that law as I_S(VCTRL) = I_S0 (1 + K / (1 + exp(-(VCTRL - V_mid) / V_w))), with K = 18.5, V_mid = 0.599 V and V_w = 40 mV at tt, 19.0, 0.537 V and 36 mV at slow_cold, and 5.1, 0.659 V and 47 mV at fast_hot (`make model` at commit 0720bd9, extracted core). The law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. From VSS to VDD the high-pass corner rises by 20.3 times at tt, 21.2 times at slow_cold and 9.46 times at fast_hot (`make curves` at commit 0720bd9, low mode, extracted core).
 
 ![High-pass corner against VCTRL](plots/fhp_vs_vctrl.png)
 
 ## Electrical characteristics
 
-The minimum and maximum are taken over the three corners and, where the row has them, over 0 and 70 C and 1.08 and 1.32 V on each corner. They come from `signoff run signoff/lecbio.toml` in `make test` at commit b31231a (printed by `tclsh scripts/datasheet_table.tcl` from its spec/values.csv), which simulates the same circuit as this release. The typical values are those of tt at 1.2 V and 27 C, from `make curves` at commit 2906ad0 where the sign-off row has conditions. Every transistor figure has the preamp core extracted and the bias, gate-bias and second-stage blocks as schematics with estimated wire loads. The sign-off's own table labels such a mixed netlist "schematic".
+The minimum and maximum are taken over the three corners and, where the row has them, over 0 and 70 C and 1.08 and 1.32 V on each corner. They come from `signoff run signoff/lecbio.toml`, the run that `make test` makes, at commit 11e3114 (printed by `tclsh scripts/datasheet_table.tcl` from its spec/values.csv), which simulates the same circuit as this release. The typical values are those of tt at 1.2 V and 27 C, from `make curves` at commit 0720bd9 where the sign-off row has conditions. Every transistor figure has the preamp core extracted and the bias, gate-bias and second-stage blocks as schematics with estimated wire loads. The sign-off's own table labels such a mixed netlist "schematic".
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Midband gain | low mode | 51.97 | 52.08 | 52.09 | dB | sign-off ac, curves |
-| Midband gain | high mode | 51.99 | 52.07 | 52.09 | dB | sign-off ac, curves |
-| Upper -3 dB corner | low mode | 34.7 | 43.9 | 52.9 | Hz | sign-off ac, curves |
-| Upper -3 dB corner | high mode | 171.4 | 216.8 | 259.4 | Hz | sign-off ac, curves |
+| Midband gain | low mode | 51.95 | 52.08 | 52.09 | dB | sign-off ac, curves |
+| Midband gain | high mode | 52.03 | 52.08 | 52.09 | dB | sign-off ac, curves |
+| Upper -3 dB corner | low mode | 34.8 | 44.0 | 53.0 | Hz | sign-off ac, curves |
+| Upper -3 dB corner | high mode | 171.8 | 217.6 | 261.9 | Hz | sign-off ac, curves |
 | High-pass -3 dB corner | VCTRL = VSS | 0.064 | 0.067 | 0.157 | Hz | sign-off ac, curves |
 | Input-referred noise | 1 to 150 Hz, high mode | 3.55 | 3.89 | 4.47 | uVrms | sign-off noise, an estimate from .noise |
-| Input-referred noise density | 10 Hz, high mode | 459 | 490 | 551 | nV/sqrt(Hz) | curves |
-| CMRR | 50 Hz, 30 mismatch samples at each corner | 79.3 | | 85.9 | dB | sign-off cmrr |
-| Supply rejection | 50 Hz, from VDD | 64.6 | | 93.7 | dB | sign-off ac (psrr_db) |
-| Gain on the electrode transient | 10 Hz, 300 mV offset, 50 Hz common mode | 51.98 | 52.04 | 52.04 | dB | sign-off tran |
-| Phase margin, preamp loop | both modes | 90.4 | | 91.1 | deg | sign-off loop |
+| Input-referred noise density | 10 Hz, high mode | 459 | 490 | 550 | nV/sqrt(Hz) | curves |
+| CMRR | 50 Hz, 30 mismatch samples at each corner | 76.1 | | 81.8 | dB | sign-off cmrr |
+| Supply rejection | 50 Hz, from VDD | 64.7 | | 95.4 | dB | sign-off ac (psrr_db) |
+| Gain on the electrode transient | 10 Hz, 300 mV offset, 50 Hz common mode | 52.00 | 52.05 | 52.05 | dB | sign-off tran |
+| Phase margin, preamp loop | both modes | 90.4 | | 91.3 | deg | sign-off loop |
 | Phase margin, second-stage loop | 4 pF load | 69.2 | | 78.8 | deg | sign-off loop |
 | Supply power | high mode, IREF included | | 1.02 | | uW | sign-off power, tt only |
-| OUT mean less VCM | 12 s of a 1 mV peak signal | 1.0 | 1.0 | 70.5 | mV | sign-off fullscale, misses the 30 mV budget at fast_hot |
+| OUT mean less VCM | 12 s of a 1 mV peak signal | 0.7 | 0.7 | 71.2 | mV | sign-off fullscale, misses the 30 mV budget at fast_hot |
 | Model upper corner against transistors | both modes | 1.35 | | 3.23 | % | make model |
 | Preamp core area | drawn | | 57,871 | | um2 | layout |
 
@@ -87,13 +87,13 @@ The minimum and maximum are taken over the three corners and, where the row has 
 
 After power-up and after every electrode step, the two input nodes settle through the pseudo-resistors alone. The IP has no fast-settling path, so it does not meet a power-up settling time, and signoff/pending lists that part as not built.
 
-The model's step record gives the recovery from a 300 mV step on INN in high mode, as the time until OUT is back within 1 mV of its level before the step (`make model` at commit bee03f6, model fitted on the extracted core):
+The model's step record gives the recovery from a 300 mV step on INN in high mode, as the time until OUT is back within 1 mV of its level before the step (`make model` at commit 0720bd9, model fitted on the extracted core):
 
 | Corner | Step of +300 mV | Step of -300 mV |
 |---|---|---|
-| tt | 207 s | 3002 s |
-| slow_cold | 320 s | 3421 s |
-| fast_hot | 63 s | 774 s |
+| tt | 207 s | 2995 s |
+| slow_cold | 319 s | 3417 s |
+| fast_hot | 63 s | 776 s |
 
 A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the recovery takes 13 to 57 minutes. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 137 s at tt, 144 s at slow_cold and 27 s at fast_hot. A transistor transient of the negative step does not run past the edge in ngspice, so its figure comes from the model alone.
 
@@ -101,7 +101,7 @@ A positive step leaves the non-inverting input node above VREF, where its pair o
 
 model/lecbio_frontend.sv is a real-number SystemVerilog model of the whole IP, with the ports INP, INN, MODE, VCTRL and OUT as reals and a logic MODE. You instantiate it with the parameters of a corner from model/params/ (the macro LECBIO_PARAMS) and a fixed step DT (20 us for frequency response, 50 us for ECG records, 5 ms for records of hours). It starts from its DC state for the inputs at time zero. It holds the pseudo-resistors' large-signal law, both upper poles with the finite loop gain and the core's output capacitance, and the limits of the preamp output and of OUT. It leaves out noise, mismatch, common-mode and supply rejection, the preamp's slew limit and the feedthrough of C_f and C_in2. doc/runs/model.md describes the fit and its agreement with the transistors.
 
-The ECG record below runs the model on the synthetic ECG of tests/cases/ at 60 and 120 beats per minute, with 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode. The R-wave gain is 51.2 to 51.9 dB at tt (`make model` at commit bee03f6, model).
+The ECG record below runs the model on the synthetic ECG of tests/cases/ at 60 and 120 beats per minute, with 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode. The R-wave gain is 51.2 to 51.9 dB at tt (`make model` at commit 0720bd9, model).
 
 ![ECG on the model](plots/ecg_model.png)
 
@@ -113,4 +113,4 @@ The preamp core is drawn by layout/lecbio_preamp_core.tcl in Magic from the kit'
 
 ## Open items
 
-signoff/pending lists every figure not met and every part not built, with its reason. At this release it holds the OUT mean of the fullscale row at fast_hot, the power-up settling path, the programmable second-stage gain, two budgets of the front end architecture (the preamp output legs at the edge of saturation, and OUT's DC level over mismatch), and a 'tool:' row on two rules of the kit's DRC deck.
+signoff/pending lists every figure not met and every part not built, with its reason. At this release it holds the OUT mean of the fullscale row at fast_hot, the power-up settling path, the programmable second-stage gain, a budget of the front end architecture (OUT's DC level over mismatch), and a 'tool:' row on two rules of the kit's DRC deck.

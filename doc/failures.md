@@ -80,9 +80,9 @@ The tune bench swept only to 10 Hz. With VCTRL at VDD the high-pass corner lies 
 The top devices of the PMOS output mirror stacks of ota_pre sat 2.4 mV below saturation at tt and 18 to 21 mV below it at fast_hot, and those of the NMOS output stacks up to 9.0 mV below it at fast 70 C 1.08 V, while the cascodes XM7, XM9 and XM13 kept 36 mV or more (benches/blocks/ota_pre_op.sp, schematic). The cascode gates left the mirrors too little of the headroom. The NMOS cascode gate diode in lecbio_bias is now 0.15 um by 80 um (was 70 um), which raises VCASN by about 15 mV, and the PMOS one 0.18 um by 50 um (was 0.2 um by 40 um), which lowers VCASP by about 36 mV. Over the three corners at 0 and 70 C and 1.08 and 1.32 V the lowest margins are now 5.3 mV for the NMOS mirrors (fast, 0 C, 1.08 V), 15.0 mV for the PMOS mirrors (fast, 0 C), 12.5 mV for the PMOS cascode (fast, 70 C) and 19.5 mV for the NMOS cascodes (slow, 70 C, 1.08 V) (`make runs`, doc/runs/results/ota_pre_op.txt).
 
 ## Second-stage output offset over mismatch
-OUT's offset reached 52.0 mV in the worst of 30 mismatch samples at fast_hot (`make mismatch`, extracted core). benches/blocks/offset.sp now splits it into the feedback pair's drop, stage 2's input offset and the balancing pair's drop. At fast_hot the input offset spreads with a sigma of 9.3 mV, and the two pairs' drops average -39.6 and +47.4 mV with a sigma of about 9 mV each. The LV NMOS input pair of 0.5 um by 1 um passes about 90 fA out of each gate there, nearly all of it gate-to-drain overlap current with 0.42 V across it (ngspice `show` on the device at fast_hot: igd -106 fA, igs +15 fA, igcs and igcd +9 fA each). That is several times the current that a 1 TOhm pair carries in its linear range, so each pair drops its voltage in its exponential part, where the drop follows the threshold mismatch of its devices and no longer cancels between the two sides.
+OUT's offset reaches 54.5 mV in the worst of 30 mismatch samples at fast_hot (`make mismatch` at commit 0720bd9, extracted core; 52.0 mV before the cascode bias change). benches/blocks/offset.sp now splits it into the feedback pair's drop, stage 2's input offset and the balancing pair's drop. At fast_hot the input offset spreads with a sigma of 9.0 mV, the feedback pair drops -41.3 mV on average with a sigma of 13.1 mV, and the balancing pair +50.0 mV with a sigma of 9.4 mV. The LV NMOS input pair of 0.5 um by 1 um passes about 90 fA out of each gate there, nearly all of it gate-to-drain overlap current with 0.42 V across it (ngspice `show` on the device at fast_hot without mismatch: igd -106 fA, igs +15 fA, igcs and igcd +9 fA each). That is several times the current that a 1 TOhm pair carries in its linear range, so each pair drops its voltage in its exponential part, where the drop follows the threshold mismatch of its devices and no longer cancels between the two sides. The feedback pair's input-side device takes its source from INV, so an input offset of stage 2 that lifts INV also opens that device and changes the feedback drop with it: over the 30 samples the input offset and the feedback drop correlate at 0.87, and OUT's offset spreads with a sigma of 22.6 mV, more than twice the input offset's. At tt, where both drops stay within 5 mV, OUT's sigma is 10.5 mV against the input offset's 9.0 mV.
 
-Attempts, each on a copy of lecbio_ota_miller with the sign-off's cells and options and 30 samples at fast_hot from the sign-off's fixed seeds, none taken into the design:
+Attempts, each on a copy of lecbio_ota_miller in the tree before the cascode bias change (OUT's worst offset there 52.0 mV), with the sign-off's cells and options and 30 samples at fast_hot from the sign-off's fixed seeds, none taken into the design:
 
 1. A longer input pair of 0.5 um by 1.5, 2 and 2.5 um: 42.4, 39.4 and 42.3 mV worst. At 4 um the channel current turns the gate current round, into the gate. Both pairs then have to feed it from their low-impedance end, where the device at that end has a fixed gate-source voltage and carries only its saturation current, and OUT's offset reached 381 mV.
 2. Narrower pairs of 0.15 and 0.3 um by 4 um, for less overlap: their gate current flows into the gate, the balancing pair dropped 350 and 157 mV, and OUT's offset reached 645 and 606 mV.

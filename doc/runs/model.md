@@ -18,27 +18,27 @@ The bench then runs the model in Icarus (model/sweep_tb.sv, step 20 us) on a coa
 
 ## Agreement with the transistors
 
-Every figure in this section comes from `make model` at commit bee03f6, which runs `signoff sim signoff/lecbio.toml model --corner tt,slow_cold,fast_hot`, with the preamp core extracted and the other blocks as schematics. The transistor columns are the whole front end's ac bench in the same run.
+Every figure in this section comes from `make model` at commit 0720bd9, which runs `signoff sim signoff/lecbio.toml model --corner tt,slow_cold,fast_hot`, with the preamp core extracted and the other blocks as schematics. The transistor columns are the whole front end's ac bench in the same run.
 
 | Corner | Low mode, model / transistors | Error | High mode, model / transistors | Error |
 |---|---|---|---|---|
-| tt | 44.50 / 43.90 Hz | 1.36 % | 223.2 / 216.8 Hz | 2.96 % |
-| slow_cold | 45.71 / 45.10 Hz | 1.35 % | 229.9 / 222.7 Hz | 3.23 % |
-| fast_hot | 41.36 / 40.54 Hz | 2.01 % | 201.7 / 197.1 Hz | 2.36 % |
+| tt | 44.55 / 43.95 Hz | 1.37 % | 224.1 / 217.6 Hz | 2.97 % |
+| slow_cold | 45.81 / 45.20 Hz | 1.35 % | 230.5 / 223.2 Hz | 3.24 % |
+| fast_hot | 41.51 / 40.70 Hz | 2.00 % | 202.9 / 198.2 Hz | 2.36 % |
 
 The rows model_fh_low and model_fh_high allow 10 %. doc/failures.md records the first fit, which ran 9 % high because it missed the coupling of the two input nodes through the input pair.
 
 | Fitted at | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Transconductance, low / high mode (nS) | 586.7 / 2908 | 648.5 / 3228 | 493.9 / 2420 |
+| Transconductance, low / high mode (nS) | 587.4 / 2921 | 649.1 / 3237 | 495.0 / 2442 |
 | Coupling KAPPA | 0.0768 | 0.0689 | 0.0876 |
-| Measured NP less NM node capacitance (fF) | 26.9 | 18.8 | 32.7 |
-| Tuning law, K / middle / width | 18.5 / 0.599 V / 40 mV | 19.1 / 0.537 V / 36 mV | 5.1 / 0.659 V / 47 mV |
-| Fit error of the NM pair at 0.1 V, FB at -0.3 V, FB at +0.3 V | 1.8 / 9.6 / 2.6 % | 6.4 / 2.4 / 0.7 % | 10.2 / 295 / 68 % |
-| Fit error of the NP pair at 0.1 V | 1.9 % | 6.5 % | 21 % |
+| Measured NP less NM node capacitance (fF) | 26.3 | 18.3 | 31.7 |
+| Tuning law, K / middle / width | 18.5 / 0.599 V / 40 mV | 19.0 / 0.537 V / 36 mV | 5.1 / 0.659 V / 47 mV |
+| Fit error of the NM pair at 0.1 V, FB at -0.3 V, FB at +0.3 V | 1.9 / 9.6 / 2.6 % | 6.5 / 2.8 / 0.4 % | 10.4 / 294 / 68 % |
+| Fit error of the NP pair at 0.1 V | 1.5 % | 6.5 % | 21 % |
 | Fit error of the stage-2 pair at 0.1 V, FB at -0.3 V, FB at +0.3 V | 16 / 218 / 190 % | 38 / 10 / 22 % | 225 / 1720 / 542 % |
 
-The model gives both input nodes the mean of their two measured capacitances, so that it passes no common mode. The measured difference of 19 to 33 fF is far more than the transistors' CMRR of 79 dB or more allows for, so it is taken as an error of the measurement and not used.
+The model gives both input nodes the mean of their two measured capacitances, so that it passes no common mode. The measured difference of 18 to 32 fF is far more than the transistors' CMRR of 76 dB or more allows for, so it is taken as an error of the measurement and not used.
 
 The pair law fits the core's pairs well at tt and slow_cold. At fast_hot, junction leakage at 70 C adds a current that the law does not hold, and with the feedback end moved the fit is off by up to three times. The stage-2 pair, whose output device follows OUT through a level shift, fits the law only roughly at every corner. These errors bear on the large-signal records below, not on the small-signal rows.
 
@@ -48,17 +48,17 @@ The same bench runs the model on the synthetic ECG of tests/cases/ (scripts/ecg_
 
 | Corner | R-wave gain, 60 bpm, low / high mode | R-wave gain, 120 bpm, low / high mode | OUT's mean, less its rest level |
 |---|---|---|---|
-| tt | 51.60 / 51.89 dB | 51.19 / 51.79 dB | 10.9 to 11.5 mV |
-| slow_cold | 51.63 / 51.92 dB | 51.22 / 51.79 dB | 9.5 to 10.5 mV |
-| fast_hot | 51.33 / 51.71 dB | 50.76 / 51.49 dB | 1.2 to 1.5 mV |
+| tt | 51.60 / 51.90 dB | 51.19 / 51.79 dB | 10.7 to 11.4 mV |
+| slow_cold | 51.62 / 51.92 dB | 51.21 / 51.79 dB | 9.5 to 10.5 mV |
+| fast_hot | 51.31 / 51.73 dB | 50.75 / 51.51 dB | 1.2 to 1.5 mV |
 
 The electrode step record holds the inputs at rest, steps INN by 300 mV at 10 ms and runs in high mode at a 5 ms step until OUT is back within 1 mV of its level before the step, or for two hours. A transistor transient of the positive step on the whole front end (benches/model/step.sp) runs until the preamp output is a quarter of its swing back from its upper limit, and the bench compares the discharge current of the non-inverting input node, the node's capacitance times its slope, with the model's at 1, 2, 5, 10, 20, 50, 100 and 200 s after the step where both runs reach them. The row step_discharge_current allows a factor of 2.
 
 | Corner | Positive step, OUT back within 1 mV | Preamp out of saturation, model / transistors | Negative step, OUT back within 1 mV (model only) | Worst current ratio, points compared |
 |---|---|---|---|---|
-| tt | 207 s | 158 / 137 s | 3002 s | 1.34, 7 |
-| slow_cold | 320 s | 157 / 144 s | 3421 s | 1.46, 7 |
-| fast_hot | 63 s | 55 / 27 s | 774 s | 1.24, 5 |
+| tt | 207 s | 157 / 137 s | 2995 s | 1.35, 7 |
+| slow_cold | 319 s | 156 / 144 s | 3417 s | 1.46, 7 |
+| fast_hot | 63 s | 55 / 27 s | 776 s | 1.24, 5 |
 
 After a positive step the non-inverting node sits above VREF, where its pair opens exponentially, so it drains within minutes. After a negative step the node sits below VREF, where the pair carries only its saturation current (1.6 fA at -0.3 V at tt, pairs.sp), and the model takes 13 to 57 minutes. A transient of the negative step on transistors stops at the edge (doc/failures.md), so that figure comes from the model alone.
 
