@@ -18,7 +18,7 @@ The bench then runs the model in Icarus (model/sweep_tb.sv, step 20 us) on a coa
 
 ## Agreement with the transistors
 
-Every figure in this section comes from `make model` at commit 0720bd9, which runs `signoff sim signoff/lecbio.toml model --corner tt,slow_cold,fast_hot`, with the preamp core extracted and the other blocks as schematics. The transistor columns are the whole front end's ac bench in the same run.
+Every figure in this section comes from `make model` at commit 0d7fd27, which runs `signoff sim signoff/lecbio.toml model --corner tt,slow_cold,fast_hot`, with the preamp core extracted and the other blocks as schematics. The transistor columns are the whole front end's ac bench in the same run.
 
 | Corner | Low mode, model / transistors | Error | High mode, model / transistors | Error |
 |---|---|---|---|---|
