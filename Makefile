@@ -1,7 +1,7 @@
 # lecbio build and checks
 
 CONFIG := signoff/lecbio.toml
-BENCHES := ac noise cmrr power tran loop tune
+BENCHES := ac noise cmrr power tran loop tune gain_codes code_change
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 CORNER ?= tt
@@ -173,7 +173,7 @@ crossings: build
 	echo "== written $$out"; \
 	exit $$status
 
-# preamp and output offsets over 30 mismatch samples, outside CI
+# preamp and output offsets over 30 mismatch samples, OUT's at codes 01 and 11, outside CI
 MISMATCH_SAMPLES := 30
 
 mismatch: build
@@ -186,24 +186,26 @@ mismatch: build
 	    if ! $(SIGNOFF) sim benches/blocks/frontend.toml offset --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/$$corner >> $$out.tmp 2>&1; then \
 	        echo "run failed at $$corner"; echo "run failed at $$corner" >> $$out.tmp; status=1; \
 	    fi; \
-	    echo "every sample of $$corner (sample, preamp_offset_mv, out_offset_mv):" >> $$out.tmp; \
+	    echo "every sample of $$corner (sample, preamp_offset_mv, out_offset_mv at code 01, out_offset_11_mv at code 11):" >> $$out.tmp; \
 	    rm -f build/mismatch/$$corner.txt; \
 	    for sample in $$(seq 1 $(MISMATCH_SAMPLES)); do \
 	        run=build/mismatch/$$corner/spec/offset/$${corner}_sample_$$sample/run.log; \
 	        preamp=$$(sed -n 's/^preamp_offset_mv *= *\([-+0-9.eE]*\).*/\1/p' $$run 2>/dev/null); \
 	        output=$$(sed -n 's/^out_offset_mv *= *\([-+0-9.eE]*\).*/\1/p' $$run 2>/dev/null); \
-	        if [ -z "$$preamp" ] || [ -z "$$output" ]; then \
+	        output11=$$(sed -n 's/^out_offset_11_mv *= *\([-+0-9.eE]*\).*/\1/p' $$run 2>/dev/null); \
+	        if [ -z "$$preamp" ] || [ -z "$$output" ] || [ -z "$$output11" ]; then \
 	            echo "sample $$sample failed at $$corner"; echo "sample $$sample failed, no figure in $$run" >> $$out.tmp; status=1; continue; \
 	        fi; \
-	        echo "$$sample $$preamp $$output" | tee -a build/mismatch/$$corner.txt >> $$out.tmp; \
+	        echo "$$sample $$preamp $$output $$output11" | tee -a build/mismatch/$$corner.txt >> $$out.tmp; \
 	    done; \
 	    if [ -f build/mismatch/$$corner.txt ]; then \
 	        awk -v corner=$$corner ' \
 	            function magnitude(x) { return x < 0 ? -x : x } \
 	            NR == 1 || magnitude($$2) > magnitude(preamp) { preamp = $$2; preamp_sample = $$1 } \
 	            NR == 1 || magnitude($$3) > magnitude(output) { output = $$3; output_sample = $$1 } \
-	            END { printf "worst at %s over %d samples: preamp_offset_mv = %s (sample %s), out_offset_mv = %s (sample %s)\n", \
-	                corner, NR, preamp, preamp_sample, output, output_sample }' \
+	            NR == 1 || magnitude($$4) > magnitude(output11) { output11 = $$4; output11_sample = $$1 } \
+	            END { printf "worst at %s over %d samples: preamp_offset_mv = %s (sample %s), out_offset_mv = %s (sample %s), out_offset_11_mv = %s (sample %s)\n", \
+	                corner, NR, preamp, preamp_sample, output, output_sample, output11, output11_sample }' \
 	            build/mismatch/$$corner.txt | tee -a $$out.tmp; \
 	    fi; \
 	done; \
@@ -235,6 +237,10 @@ curves: build
 	    fi; \
 	    copy_curve gain gain_low.txt gain_low "gain against frequency, low mode" "frequency_hz gain_db" "Hz dB"; \
 	    copy_curve gain gain_high.txt gain_high "gain against frequency, high mode" "frequency_hz gain_db" "Hz dB"; \
+	    for code in 00 10 11; do \
+	        copy_curve gain gain_high_$$code.txt gain_high_$$code "gain against frequency, high mode, gain code $$code" \
+	            "frequency_hz gain_db" "Hz dB"; \
+	    done; \
 	    copy_curve fhp_vctrl fhp_vctrl.txt fhp_vctrl "high-pass corner against VCTRL, low mode" "vctrl_v fhp_hz" "V Hz"; \
 	    copy_curve noise_density noise_density.txt noise_density "input-referred noise density, high mode" \
 	        "frequency_hz density_nv_per_rthz" "Hz nV/sqrt(Hz)"; \

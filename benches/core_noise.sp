@@ -7,9 +7,11 @@ lecbio preamp core input-referred noise
 VDD vdd 0 {vdd}
 IREF vdd iref 100n
 
-* high mode, VCTRL at its default of VSS
+* high mode, VCTRL at its default of VSS, gain code 01
 Vmode mode 0 {vdd}
 Vctrl vctrl 0 0
+Vgain1 gain1 0 0
+Vgain0 gain0 0 {vdd}
 
 * electrodes as 51 kOhm parallel 47 nF each, noiseless
 Rep ep inp 51k noisy=0
@@ -23,7 +25,7 @@ Vn en 0 dc 0
 
 * bias and pseudo-resistor gates as transistors
 Xbias vdd 0 iref mode vref vcm ipr ib2 mode_buf mode_inv vtail vcasn vcasp lecbio_bias
-Xprbias vdd 0 vctrl vref vcm ipr vg1 vg2 lecbio_prbias
+Xprbias vdd 0 vctrl vref vcm ipr gain1 gain0 vg1 vg2 lecbio_prbias
 
 * stage-2 bias sink, taken by a diode as the second stage's reference would take it
 XLib2 ib2 ib2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=2

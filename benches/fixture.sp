@@ -5,13 +5,19 @@
 .include spice/lecbio_stage2.sp
 .include spice/lecbio_frontend.sp
 
-* supply and bench reference current
+* supply and bench reference current, with the 1 pF of its pad and bench wiring
 VDD vdd 0 {vdd}
 IREF vdd iref 100n
+Ciref iref 0 1p
 
-* pins held by the bench, high mode and VCTRL at its default of VSS
+* pins held by the bench, high mode, VCTRL at its default of VSS and gain code 01
+* The gain pins take a waveform too, so that a transient can change the code through 1 kOhm.
 Vmode mode 0 {vdd}
 Vctrl vctrl 0 0
+Vgain1 gain1_drive 0 dc 0 pwl(0 0)
+Vgain0 gain0_drive 0 dc {vdd} pwl(0 {vdd})
+Rgain1 gain1_drive gain1 1k
+Rgain0 gain0_drive gain0 1k
 
 * electrodes as 51 kOhm parallel 47 nF each
 * the electrode resistors are noiseless, so the noise figures are the amplifier's own
@@ -21,5 +27,5 @@ Ren en inn 51k noisy=0
 Cen en inn 47n
 
 * device under test and the ADC sampling load
-Xdut vdd 0 inp inn out mode vctrl iref lecbio_frontend
+Xdut vdd 0 inp inn out mode vctrl iref gain1 gain0 lecbio_frontend
 XCadc out 0 cap_cmim w=51.6u l=51.6u

@@ -9,6 +9,8 @@ VDD vdd 0 {vdd}
 IREF vdd iref 100n
 Vmode mode 0 0
 Vctrl vctrl 0 0
+Vgain1 gain1 0 0
+Vgain0 gain0 0 {vdd}
 
 * electrodes at rest
 Rep 0 inp 51k
@@ -18,10 +20,10 @@ Cen 0 inn 47n
 
 * front end with its two feedback returns opened by probes
 Xbias vdd 0 iref mode vref vcm ipr ib2 mode_buf mode_inv vtail vcasn vcasp lecbio_bias
-Xprbias vdd 0 vctrl vref vcm ipr vg1 vg2 lecbio_prbias
+Xprbias vdd 0 vctrl vref vcm ipr gain1 gain0 vg1 vg2 lecbio_prbias
 Xcore vdd 0 inp inn vpre pre_fb vref vg1 mode_buf mode_inv vtail vcasn vcasp lecbio_preamp_core
 XCL vpre 0 cap_cmim w=19.8u l=19.8u
-Xstage2 vdd 0 vpre out out_fb vcm vg2 ib2 lecbio_stage2
+Xstage2 vdd 0 vpre out out_fb vcm vg2 ib2 gain1 gain0 lecbio_stage2
 XWpre vpre 0 cparasitic c=50f
 XWout out 0 cparasitic c=50f
 XCadc out 0 cap_cmim w=51.6u l=51.6u
@@ -83,24 +85,35 @@ let pm_pre_high_deg = 180 + phase_pre_high
 echo "pm_pre_high_deg = $&pm_pre_high_deg"
 alter @ipre[acmag] = 0
 
-* second-stage loop with the ADC load, high mode
-alter @vout[acmag] = 1
-alias measured_analysis ac dec 20 1 1meg
-.include benches/rest.ctl
-let tv = -v(out)/v(out_fb)
-set voltage_run = $curplot
-alter @vout[acmag] = 0
-alter @iout[acmag] = 1
-alias measured_analysis ac dec 20 1 1meg
-.include benches/rest.ctl
-let ti = i(vout)/(1 - i(vout))
-let tv = {$voltage_run}.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_phase = 180/pi*cph(loop)
-meas ac fc_stage2_hz when loop_mag=1 fall=last
-meas ac phase_stage2 find loop_phase at=$&fc_stage2_hz
-let pm_stage2_deg = 180 + phase_stage2
-echo "pm_stage2_deg = $&pm_stage2_deg"
+* second-stage loop with the ADC load at every gain code, high mode
+* The feedback factor is largest at code 00, so the worst margin is printed as pm_stage2_deg.
+set code = "01"
+.include benches/stage2_margin.ctl
+set worst_margin = "$&margin"
+
+set code = "00"
+alter @vgain0[dc] = 0
+.include benches/settle.ctl
+.include benches/stage2_margin.ctl
+if margin < $worst_margin
+  set worst_margin = "$&margin"
+end
+
+set code = "10"
+alter @vgain1[dc] = $&vsup
+.include benches/settle.ctl
+.include benches/stage2_margin.ctl
+if margin < $worst_margin
+  set worst_margin = "$&margin"
+end
+
+set code = "11"
+alter @vgain0[dc] = $&vsup
+.include benches/settle.ctl
+.include benches/stage2_margin.ctl
+if margin < $worst_margin
+  set worst_margin = "$&margin"
+end
+echo "pm_stage2_deg = $worst_margin"
 .endc
 .end

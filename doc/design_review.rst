@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand and ran no simulation. A second review of the plan added the cases R1 to R3. A later round, held when the plan met the kit and the tools, added the cases 10 to 14; its reviewer reproduced cases 10 and 11 by simulation on copies of the schematic. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the requirements and the plan. They worked each case by hand and ran no simulation. A second review of the plan added the cases R1 to R3. A later round, held when the plan met the kit and the tools, added the cases 10 to 14; its reviewer reproduced cases 10 and 11 by simulation on copies of the schematic. A third round, on the gain code and the fast-restore path, added the cases 15 to 19; its reviewer reproduced cases 15, 16 and 18 by simulation on copies of the schematic with the preamp core as a schematic. The table gives each failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,28 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Lets a device outside the model's range pass.
      - scripts/model_range.tcl reads the bounds of each type from the kit's model files and treats them as inclusive.
      - tests/model_range.test, with 0.29 and 0.30 um HV widths and 0.39 and 0.40 um HV PMOS lengths in both orders, and the run over every netlist in spice/.
+   * - 15
+     - A restore switch from NM to FB closes the preamp loop through tens of MOhm into 22 pF, a pole near 73 Hz inside the OTA's band, which left 10 to 18 deg of margin at every corner.
+     - Blocks the restore rows.
+     - No switch sits in a loop. S1 and S2 tie NM and NP to VREF, and the output plate of the inverting C_f moves from FB to VREF, opening before the plate returns on release.
+     - Not built yet. The restore and powerup rows, and a restore-state run showing both OTAs open loop, come with the fast-restore path, which signoff/pending lists as powerup_settling.
+   * - 16
+     - A restore that leaves NINP to its balancing pair starts stage 2 from NINP at 0 V after a supply ramp, so OUT sits at a rail for tens of seconds at every corner.
+     - Blocks the powerup row.
+     - S4 ties NINP to VCM together with S3 on INV, so both gate-current drops rebuild together.
+     - Not built yet, as case 15.
+   * - 17
+     - A SAT window of 0.2 V trips on a 2 mV R wave at code 00, and at code 11 a 1.5 mV step leaves OUT clipped while the preamp stays inside the window.
+     - Corrupts large beats, leaves small steps clipped.
+     - The window is VREF plus or minus 0.3 V, OR-ed with OUT within 0.1 V of a rail, and the controller restores only after SAT has stayed high for 200 ms.
+     - Not built yet, as case 15.
+   * - 18
+     - With PR2 fixed while C_f2 falls to 1 pF, the whole front end's high-pass corner reaches 0.458 Hz at code 11 at fast_hot, 70 C, 1.32 V.
+     - Breaks the 0.35 Hz budget, 8 % from the row.
+     - lecbio_prbias switches the stage-2 gate-bias replica with the code in groups of 4, 4, 8 and 16 fingers, so PR2 scales with the C_f2 in use, and the balancing pair shares VG2. When hot the pair's conductance is held by junction leakage and scales less than the capacitance.
+     - Rows fhp_00, fhp_10 and fhp_11 of the gain_codes bench at both temperature ends of every corner, 0.313 Hz at worst at code 11, fast_hot and 70 C; OUT's offset at codes 01 and 11 over 30 mismatch samples by `make mismatch`.
+   * - 19
+     - Released together, the restore's charge-injection step of 2.5 mV at VPRE reaches OUT as 40 mV at code 11 and leaves about 22 mV after 3 s.
+     - Risks the recovery row at codes 10 and 11.
+     - Stage 2 is released 1 to 3 ms after the preamp through a delay of real devices, so C_in2 stores the preamp's release step.
+     - Not built yet. The restore row at code 11 comes with the fast-restore path.

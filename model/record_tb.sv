@@ -101,7 +101,7 @@ module record_tb;
         $display("out_mean_v %.6f", out_sum / counted);
         $display("out_low_v %.6f", out_low);
         $display("out_high_v %.6f", out_high);
-        $display("out_rest_v %.6f", dut.V_OUT0);
+        $display("out_rest_v %.6f", dut.v_out0);
     endtask
 
     // run the electrode step
@@ -163,6 +163,9 @@ module record_tb;
         inn = 0.0;
         vctrl = 0.0;
         mode = 1'b0;
+        // tie gain code 01, as the sign-off's fixture does
+        gain1 = 1'b0;
+        gain0 = 1'b1;
         if (!$value$plusargs("record=%s", record) || !$value$plusargs("mode=%d", mode_value))
             give_up("give +record=ecg|step and +mode=0|1");
         mode = mode_value[0];

@@ -104,6 +104,16 @@ def plain_numbers(axis, steps=(1.0,)):
     axis.set_minor_formatter(NullFormatter())
 
 
+def gain_axes(axes, top, legend_size, title):
+    plain_numbers(axes.xaxis)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Gain (dB)")
+    axes.set_ylim(20, top)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=legend_size, ncol=3, loc="lower center")
+    axes.set_title(title, fontsize=10)
+
+
 def plot_gain(curves, output):
     figure, axes = new_figure()
     runs, netlists = [], []
@@ -114,15 +124,25 @@ def plot_gain(curves, output):
             netlists.append(netlist)
             axes.semilogx(frequency, gain, MODE_STYLES[mode], color=CORNER_COLOURS[corner],
                           linewidth=1.2, label=f"{corner}, {mode} mode")
-    plain_numbers(axes.xaxis)
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Gain (dB)")
-    axes.set_ylim(20, 56)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=3, loc="lower center")
-    axes.set_title("lecbio gain against frequency, INP less INN to OUT", fontsize=10)
+    gain_axes(axes, 56, 7, "lecbio gain against frequency, INP less INN to OUT")
     caption(figure, runs, netlists, "build/curves/gain_*.txt")
     save(figure, os.path.join(output, "gain_vs_frequency.png"))
+
+
+def plot_gain_codes(curves, output):
+    figure, axes = new_figure()
+    runs, netlists = [], []
+    for corner in CORNERS:
+        for code, style in (("00", ":"), ("01", "-"), ("10", "--"), ("11", "-.")):
+            name = "gain_high" if code == "01" else f"gain_high_{code}"
+            run, netlist, (frequency, gain) = read_curve(curves, name, corner, ["frequency_hz", "gain_db"])
+            runs.append(run)
+            netlists.append(netlist)
+            axes.semilogx(frequency, gain, style, color=CORNER_COLOURS[corner], linewidth=1.1,
+                          label=f"{corner}, code {code}")
+    gain_axes(axes, 68, 6.5, "lecbio gain at each gain code, high mode")
+    caption(figure, runs, netlists, "build/curves/gain_high*.txt")
+    save(figure, os.path.join(output, "gain_codes.png"))
 
 
 def plot_fhp(curves, output):
@@ -227,6 +247,7 @@ def main():
     # A missing input does not stop the other plots, and the run still fails at the end.
     plots = [
         ("gain against frequency", plot_gain, arguments.curves),
+        ("gain at each gain code", plot_gain_codes, arguments.curves),
         ("high-pass corner against VCTRL", plot_fhp, arguments.curves),
         ("noise density", plot_noise, arguments.curves),
         ("ECG records of the model", plot_ecg, arguments.ecg),

@@ -10,7 +10,7 @@ proc fail {message} {
 }
 
 # check the sign-off environment
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set; run this through `signoff sim signoff/lecbio.toml model`"
     }
@@ -18,7 +18,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 set root [pwd]
 set folder $::env(SIGNOFF_DIR)
 set corner $::env(SIGNOFF_CORNER)
-foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) benches/ac.sp spice/lecbio_frontend.sp] {
+foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) benches/ac.sp benches/model/tuned_ac.sp spice/lecbio_frontend.sp] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -96,9 +96,10 @@ set stage2_includes {spice/lecbio_pseudores.sp spice/lecbio_stage2.sp}
 set core [run_deck core_ac benches/model/core_ac.sp {}]
 set stage2 [run_deck stage2_ac benches/model/stage2_ac.sp $stage2_includes [list LOADS [frontend_loads]]]
 set pairs [run_deck pairs benches/model/pairs.sp $stage2_includes]
+set stage2_pairs [run_deck pairs_stage2 benches/model/pairs_stage2.sp $stage2_includes]
 
 # fit the parameters
-if {[catch {model_fit::parameters $core $stage2 $pairs} fitted]} {
+if {[catch {model_fit::parameters $core $stage2 $pairs $stage2_pairs} fitted]} {
     fail $fitted
 }
 lassign $fitted parameters fit_errors
@@ -117,63 +118,81 @@ proc compile {name testbench step} {
     return $program
 }
 
-# compile the model and its sweep, at a 20 us step
+# compile the model and its sweeps, at a 20 us step for the upper corners and longer steps for
+# the high-pass corners
+# The model's poles update exactly over a step, so a 5 ms step, longer than the low-mode preamp
+# pole, only delays OUT and leaves the gain that the high-pass sweep reads.
 set program [compile sweep model/sweep_tb.sv 20.0e-6]
+set highpass_program [compile sweep_highpass model/sweep_tb.sv 5.0e-3]
+set tuned_program [compile sweep_tuned model/sweep_tb.sv 0.5e-3]
 
-# run one sweep of the model and return {frequency gain_db} pairs
-proc sweep {mode frequencies name} {
-    global folder program
+# run one sweep of the model at code 01 and return {frequency gain_db} pairs
+# Each frequency settles for whole periods, at least two and at least the given time, then
+# takes three periods.
+proc sweep {program mode vctrl settle_time frequencies name} {
+    global folder
+    puts "model: sweeping $name"
+    flush stdout
     set list [file join $folder $name.txt]
     set lines {}
     foreach frequency $frequencies {
-        # whole periods, at least 40 ms of settling for the upper pole
-        set settle [expr {max(2, int(ceil(0.04 * $frequency)))}]
+        set settle [expr {max(2, int(ceil($settle_time * $frequency)))}]
         lappend lines "[format %.6e $frequency] $settle 3"
     }
     write_file $list "[join $lines \n]\n"
     set log [file join $folder $name.log]
-    if {[catch {exec vvp -n $program +freqs=$list +mode=$mode > $log 2>@1} message]} {
+    if {[catch {exec vvp -n $program +freqs=$list +mode=$mode +vctrl=$vctrl +code=01 > $log 2>@1} message]} {
         fail "$name: vvp failed ($message), see $log"
     }
-    set response {}
-    foreach line [split [slurp $log] \n] {
-        if {[regexp -nocase {error|nan|\mx\M|\mz\M} $line] && ![regexp {finish called} $line]} {
-            fail "$name: $line"
-        }
-        if {[regexp {^gain_db\s+(\S+)\s+(\S+)$} $line -> frequency gain]} {
-            if {![string is double -strict $gain] || ![string is double -strict $frequency]} {
-                fail "$name: unreadable line: $line"
-            }
-            lappend response [list $frequency $gain]
-        }
-    }
-    if {[llength $response] != [llength $frequencies]} {
-        fail "$name: [llength $response] of [llength $frequencies] gains printed, see $log"
+    if {[catch {model_fit::sweep_response [slurp $log] [llength $frequencies] $name} response]} {
+        fail "$response, see $log"
     }
     return $response
 }
 
 # find the model's upper corner in each mode, a coarse sweep and then a fine one around it
+# Each frequency settles for at least 40 ms, for the upper pole.
 set passband {2.0 4.0 8.0}
 foreach mode {0 1} label {low high} {
     set coarse [concat $passband [model_fit::grid 10.0 1000.0 21]]
-    set response [sweep $mode $coarse sweep_${label}_coarse]
+    set response [sweep $program $mode 0.0 0.04 $coarse sweep_${label}_coarse]
     if {[catch {model_fit::upper_corner $response} corner_estimate]} {
         fail "model, $label mode: $corner_estimate"
     }
     set fine [model_fit::grid [expr {$corner_estimate / 1.15}] [expr {$corner_estimate * 1.15}] 9]
-    set response [concat $response [sweep $mode $fine sweep_${label}_fine]]
+    set response [concat $response [sweep $program $mode 0.0 0.04 $fine sweep_${label}_fine]]
     if {[catch {model_fit::upper_corner $response} corner]} {
         fail "model, $label mode: $corner"
     }
     set model_corner($label) $corner
 }
 
-# simulate the whole front end's ac on transistors
+# find the model's high-pass corner, low mode at the default VCTRL and high mode at VCTRL = VDD
+# Each frequency settles for five or more time constants of the high-pass poles.
+set vdd $::env(SIGNOFF_VDD)
+foreach label {highpass tuned} mode {0 1} vctrl [list 0.0 $vdd] low {0.02 0.2} settle_time {12.0 1.0} \
+        sweep_program [list $highpass_program $tuned_program] {
+    set coarse [concat [model_fit::grid $low [expr {$low * 100.0}] 11] [expr {$low * 200.0}] [expr {$low * 400.0}]]
+    set response [sweep $sweep_program $mode $vctrl $settle_time $coarse sweep_${label}_coarse]
+    if {[catch {model_fit::lower_corner $response} corner_estimate]} {
+        fail "model, $label: $corner_estimate"
+    }
+    set fine [model_fit::grid [expr {$corner_estimate / 1.15}] [expr {$corner_estimate * 1.15}] 7]
+    set response [concat $response [sweep $sweep_program $mode $vctrl $settle_time $fine sweep_${label}_fine]]
+    if {[catch {model_fit::lower_corner $response} corner]} {
+        fail "model, $label: $corner"
+    }
+    set model_corner($label) $corner
+}
+
+# simulate the whole front end's ac on transistors, and its high-pass corner at VCTRL = VDD
 set transistors [run_deck ac benches/ac.sp {}]
 foreach label {low high} {
     set transistor_corner($label) [model_fit::figure $transistors fh_${label}_hz ac]
 }
+set transistor_corner(highpass) [model_fit::figure $transistors fhp_hz ac]
+set tuned_transistors [run_deck tuned_ac benches/model/tuned_ac.sp {}]
+set transistor_corner(tuned) [model_fit::figure $tuned_transistors fhp_tuned_hz tuned_ac]
 
 # run one record and return its printed lines as a dict
 proc run_record {program name arguments} {
@@ -234,18 +253,31 @@ foreach label {low high} {
     puts "fh_${label}_transistor_hz = [format %.4g $transistor_corner($label)]"
     puts "fh_${label}_error_pct = [format %.3f [model_fit::error_pct $model_corner($label) $transistor_corner($label)]]"
 }
+foreach label {highpass tuned} name {fhp fhp_tuned} {
+    puts "${name}_model_hz = [format %.4g $model_corner($label)]"
+    puts "${name}_transistor_hz = [format %.4g $transistor_corner($label)]"
+    puts "${name}_error_pct = [format %.3f [model_fit::error_pct $model_corner($label) $transistor_corner($label)]]"
+}
 foreach name {GM_LOW GM_HIGH G_TOTAL_LOW G_TOTAL_HIGH} {
     puts "[string tolower $name]_ns = [format %.5g [expr {[dict get $parameters $name] * 1e9}]]"
 }
-foreach name {C_LOAD C_CORE_LOW C_CORE_HIGH C_SN C_SP C_IN} {
+foreach name {C_CORE_LOW C_CORE_HIGH C_SN C_SP C_IN} {
     puts "[string tolower $name]_pf = [format %.5g [expr {[dict get $parameters $name] * 1e12}]]"
 }
 puts "c_f_ff = [format %.5g [expr {[dict get $parameters C_F] * 1e15}]]"
 puts "kappa = [format %.4g [dict get $parameters KAPPA]]"
 puts "pair_saturation_fa = [format %.4g [expr {[dict get $parameters I_SP] * 1e15}]]"
-puts "stage2_gain = [format %.5g [expr {-[dict get $parameters GAIN2]}]]"
+foreach name {TUNE_KN TUNE_KP} {
+    puts "[string tolower $name] = [format %.4g [dict get $parameters $name]]"
+}
+foreach code {00 01 10 11} {
+    puts "stage2_gain_$code = [format %.5g [expr {-[dict get $parameters GAIN2_$code]}]]"
+    puts "stage2_pole_${code}_hz = [format %.5g [dict get $parameters F_H2_$code]]"
+    puts "c_load_${code}_pf = [format %.5g [expr {[dict get $parameters C_LOAD_$code] * 1e12}]]"
+    puts "tune_k2_$code = [format %.4g [dict get $parameters TUNE_K2_$code]]"
+}
 dict for {name value} $fit_errors {
-    puts "$name = [format %.3g $value]"
+    puts "$name = [format %.4g $value]"
 }
 foreach rate {60 120} {
     foreach label {low high} {
@@ -253,7 +285,7 @@ foreach rate {60 120} {
         puts "ecg_${rate}bpm_${label}_out_mean_mv = [format %.2f [expr {$ecg($rate,$label,mean) * 1e3}]]"
     }
 }
-puts "out_rest_mv = [format %.2f [expr {[dict get $parameters V_OUT0] * 1e3}]]"
+puts "out_rest_mv = [format %.2f [expr {[dict get $parameters V_OUT0_01] * 1e3}]]"
 foreach polarity {positive negative} {
     set recovery [lindex [dict get $step_record($polarity) recovery_s] 0]
     set left [lindex [dict get $step_record($polarity) saturation_left_s] 0]

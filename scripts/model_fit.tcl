@@ -142,10 +142,101 @@ proc model_fit::fit_tuning {points} {
     return [list $base $gain $middle $width]
 }
 
-# upper -3 dB corner of a response, given as a list of {frequency gain_db}
-# The reference is the highest gain, as the front end's ac bench takes it, and the corner is
-# the last falling crossing, interpolated linearly in dB against log frequency.
-proc model_fit::upper_corner {response} {
+# admittance points of one node, lines "PREFIX_K = frequency conductance capacitance"
+# The points return sorted by frequency. A prefix with no points fails.
+proc model_fit::admittance {figures prefix source} {
+    set points {}
+    dict for {name values} $figures {
+        if {![regexp "^${prefix}_(\\d+)\$" $name]} {
+            continue
+        }
+        if {[llength $values] != 3} {
+            error "$source: $name needs frequency, conductance and capacitance"
+        }
+        lappend points $values
+    }
+    if {[llength $points] < 2} {
+        error "$source: no admittance $prefix"
+    }
+    return [lsort -real -index 0 $points]
+}
+
+# conductance of a pair at its own pole, from its admittance points {frequency conductance capacitance}
+# The pole is where the conductance equals the susceptance of the capacitance across the pair, and the
+# conductance is interpolated there against log frequency. A pole below the lowest point takes that
+# point's conductance, and a pole above the highest point has no fit.
+proc model_fit::pole_conductance {name points} {
+    set points [lsort -real -index 0 $points]
+    lassign [lindex $points 0] frequency conductance capacitance
+    if {!($capacitance > 0.0)} {
+        error "fit has no solution: $name has a capacitance of $capacitance F at $frequency Hz"
+    }
+    set previous {}
+    foreach point $points {
+        lassign $point frequency conductance capacitance
+        set ratio [expr {$conductance / (2.0 * acos(-1.0) * $frequency * $capacitance)}]
+        if {$ratio <= 1.0} {
+            if {$previous eq ""} {
+                set found $conductance
+            } else {
+                lassign $previous low_frequency low_conductance low_ratio
+                set share [expr {($low_ratio - 1.0) / ($low_ratio - $ratio)}]
+                set found [expr {$low_conductance + $share * ($conductance - $low_conductance)}]
+            }
+            if {!($found > 0.0)} {
+                error "fit has no solution: $name conducts $found S at its pole, a pair must conduct"
+            }
+            return $found
+        }
+        set previous [list $frequency $conductance $ratio]
+    }
+    error "fit has no solution: $name has its pole above [lindex $points end 0] Hz, the sweep's end"
+}
+
+# range K of the tuning law 1 + K / (1 + exp(-(VCTRL - MID) / WIDTH)) that multiplies a
+# conductance by ratio between VCTRL = 0 and VCTRL = top
+proc model_fit::tuning_range {name ratio middle width top} {
+    if {!($ratio > 0.0)} {
+        error "fit has no solution: $name changes by $ratio over the tuning range"
+    }
+    set share_low [expr {1.0 / (1.0 + exp($middle / $width))}]
+    set share_high [expr {1.0 / (1.0 + exp(-($top - $middle) / $width))}]
+    set divisor [expr {$share_high - $ratio * $share_low}]
+    if {!($divisor > 0.0)} {
+        error "fit has no solution: $name changes by $ratio, more than the tuning law reaches"
+    }
+    return [require "$name tuning range" [expr {($ratio - 1.0) / $divisor}] -1.0 1e6]
+}
+
+# the tuning law at one VCTRL
+proc model_fit::tuning {vctrl range_k middle width} {
+    return [expr {1.0 + $range_k / (1.0 + exp(-($vctrl - $middle) / $width))}]
+}
+
+# gains of a model sweep, lines "gain_db FREQUENCY GAIN", as {frequency gain_db} pairs
+# An error, NaN, infinity or unknown value anywhere in the log fails, as does a count of gains
+# other than the sweep's.
+proc model_fit::sweep_response {text count source} {
+    set response {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|nan|\minf\M|\mx\M|\mz\M} $line] && ![regexp {finish called} $line]} {
+            error "$source: [string trim $line]"
+        }
+        if {[regexp {^gain_db\s+(\S+)\s+(\S+)$} $line -> frequency gain]} {
+            if {![string is double -strict $gain] || ![string is double -strict $frequency]} {
+                error "$source: unreadable line: $line"
+            }
+            lappend response [list $frequency $gain]
+        }
+    }
+    if {[llength $response] != $count} {
+        error "$source: [llength $response] of $count gains printed"
+    }
+    return $response
+}
+
+# a response sorted by frequency and its highest gain, failing on too few points or a gain that is no number
+proc model_fit::sorted_response {response} {
     set response [lsort -real -index 0 $response]
     if {[llength $response] < 3} {
         error "corner search: [llength $response] points are too few"
@@ -160,6 +251,14 @@ proc model_fit::upper_corner {response} {
             set peak $gain
         }
     }
+    return [list $response $peak]
+}
+
+# upper -3 dB corner of a response, given as a list of {frequency gain_db}
+# The reference is the highest gain, as the front end's ac bench takes it, and the corner is
+# the last falling crossing, interpolated linearly in dB against log frequency.
+proc model_fit::upper_corner {response} {
+    lassign [sorted_response $response] response peak
     set edge [expr {$peak - 3.0}]
     for {set index [expr {[llength $response] - 2}]} {$index >= 0} {incr index -1} {
         lassign [lindex $response $index] low_frequency low_gain
@@ -170,6 +269,26 @@ proc model_fit::upper_corner {response} {
         }
     }
     error "corner search: the response never falls 3 dB below its peak of $peak dB"
+}
+
+# high-pass -3 dB corner of a response, given as a list of {frequency gain_db}
+# The reference is the highest gain, as the front end's ac bench takes it, and the corner is
+# the first rising crossing, interpolated linearly in dB against log frequency.
+proc model_fit::lower_corner {response} {
+    lassign [sorted_response $response] response peak
+    set edge [expr {$peak - 3.0}]
+    if {[lindex $response 0 1] >= $edge} {
+        error "corner search: the response at [lindex $response 0 0] Hz is already within 3 dB of its peak of $peak dB"
+    }
+    for {set index 0} {$index < [llength $response] - 1} {incr index} {
+        lassign [lindex $response $index] low_frequency low_gain
+        lassign [lindex $response [expr {$index + 1}]] high_frequency high_gain
+        if {$low_gain < $edge && $high_gain >= $edge} {
+            set share [expr {($edge - $low_gain) / ($high_gain - $low_gain)}]
+            return [expr {exp(log($low_frequency) + $share * (log($high_frequency) - log($low_frequency)))}]
+        }
+    }
+    error "corner search: the response never rises to 3 dB below its peak of $peak dB"
 }
 
 # frequencies around a corner, geometric, count points from low to high
@@ -190,11 +309,12 @@ proc model_fit::error_pct {model reference} {
 }
 
 # parameters of the model from the block figures
-# core, stage2 and pairs are the figure dicts of the three block decks.
-proc model_fit::parameters {core stage2 pairs} {
+# core, stage2, pairs and stage2_pairs are the figure dicts of the four block decks.
+proc model_fit::parameters {core stage2 pairs stage2_pairs} {
     set c core_ac
     set s stage2_ac
     set p pairs
+    set q pairs_stage2
 
     # input nodes, from the low mode
     # The input pair's gate capacitance couples the two nodes through its tail, so each node's
@@ -224,34 +344,9 @@ proc model_fit::parameters {core stage2 pairs} {
         dict set result G_TOTAL_$suffix [require "g_total $mode" [figure $core ${mode}_g_total $c] 0.0 1e-3]
         dict set result C_CORE_$suffix [require "c_core $mode" [figure $core ${mode}_c_core $c] 0.0 1e-9]
     }
-    dict set result C_LOAD [require C_LOAD [figure $stage2 c_load $s] 0.0 1e-9]
     dict set result V_PRE0 [figure $core low_vpre_rest $c]
 
-    # pairs at the default VCTRL
-    foreach side {n p 2} name {SN SP S2} forward {EN EP E2} reverse {RN RP R2} {
-        set currents [dict create]
-        foreach voltage {-0.3 -0.1 0.1 0.3} {
-            # the holding source's current enters the node, so the pair's current is its negative
-            dict set currents $voltage [expr {-[figure $pairs pair_${side}_$voltage $p]}]
-        }
-        lassign [fit_pair "pair $side" $currents 0.3] saturation slope_voltage reverse_slope error
-        dict set result I_$name $saturation
-        dict set result V_$forward $slope_voltage
-        dict set result K_$reverse $reverse_slope
-        dict set fit pair_${side}_fit_error_pct $error
-
-        # the bootstrapped pairs with their far end moved instead, a check of the form
-        if {$side ne "p"} {
-            foreach y {-0.3 0.3} {
-                set measured [expr {-[figure $pairs pair_${side}_far_$y $p]}]
-                set predicted [pair_current $saturation $slope_voltage $reverse_slope 0.0 $y]
-                set error [expr {abs($predicted - $measured) / abs($measured) * 100.0}]
-                dict set fit pair_${side}_far_${y}_error_pct $error
-            }
-        }
-    }
-
-    # tuning law, referred so that I_S is exact at VCTRL = 0
+    # tuning law's middle and width, from the saturation current of the non-inverting pair
     set points {}
     dict for {name values} $pairs {
         if {[string match tune_* $name]} {
@@ -262,12 +357,50 @@ proc model_fit::parameters {core stage2 pairs} {
         }
     }
     lassign [fit_tuning $points] base gain middle width
-    set at_zero [expr {1.0 + $gain / (1.0 + exp($middle / $width))}]
-    dict set result I_SN [expr {[dict get $result I_SN] / $at_zero}]
-    dict set result I_SP [expr {[dict get $result I_SP] / $at_zero}]
-    dict set result TUNE_K $gain
+    set top [lindex [lsort -real -index 0 $points] end 0]
     dict set result TUNE_MID $middle
     dict set result TUNE_WIDTH $width
+
+    # conductances at rest, at the default VCTRL and with VCTRL at VDD
+    # The feedback pair's conductance is the current that FB drives into NM, since the loop holds
+    # NM still and only that current sets the corner. NP's pair returns to VREF, so its
+    # conductance is NP's own.
+    set conductance(n) [pole_conductance "NM pair" [admittance $core low_nm_back $c]]
+    set conductance(p) [pole_conductance "NP pair" [admittance $core low_np_own $c]]
+    set tuned(n) [pole_conductance "NM pair at VCTRL = $top V" [admittance $core tuned_nm_back $c]]
+    set tuned(p) [pole_conductance "NP pair at VCTRL = $top V" [admittance $core tuned_np_own $c]]
+    dict set fit nm_own_conductance_fs [expr {[pole_conductance "NM node" [admittance $core low_nm_own $c]] * 1e15}]
+
+    # preamp pairs at the default VCTRL, their law and tuning
+    foreach side {n p} name {N P} {
+        set currents [dict create]
+        foreach voltage {-0.3 -0.1 0.1 0.3} {
+            # the holding source's current enters the node, so the pair's current is its negative
+            dict set currents $voltage [expr {-[figure $pairs pair_${side}_$voltage $p]}]
+        }
+        lassign [fit_pair "pair $side" $currents 0.3] saturation slope_voltage reverse_slope error
+        set range_k [tuning_range "pair $side" [expr {$tuned($side) / $conductance($side)}] $middle $width $top]
+        set at_zero [tuning 0.0 $range_k $middle $width]
+        dict set result I_S$name [expr {$saturation / $at_zero}]
+        dict set result V_E$name $slope_voltage
+        dict set result K_R$name $reverse_slope
+        dict set result G_$name [expr {$conductance($side) / $at_zero}]
+        dict set result TUNE_K$name $range_k
+        dict set fit pair_${side}_fit_error_pct $error
+        dict set fit pair_${side}_conductance_fs [expr {$conductance($side) * 1e15}]
+        dict set fit pair_${side}_tuned_conductance_fs [expr {$tuned($side) * 1e15}]
+        dict set fit pair_${side}_law_share [require "pair $side conductance against its law" \
+            [expr {2.0 * $slope_voltage * $conductance($side) / $saturation}] 0.05 20.0]
+
+        # the feedback pair with its far end moved instead, a check of the form
+        if {$side eq "n"} {
+            foreach y {-0.3 0.3} {
+                set measured [expr {-[figure $pairs pair_n_far_$y $p]}]
+                set predicted [pair_current $saturation $slope_voltage $reverse_slope 0.0 $y]
+                dict set fit pair_n_far_${y}_error_pct [expr {abs($predicted - $measured) / abs($measured) * 100.0}]
+            }
+        }
+    }
 
     # output limits
     set low [figure $pairs limit_pre_-0.3 $p]
@@ -277,22 +410,54 @@ proc model_fit::parameters {core stage2 pairs} {
     }
     dict set result V_PRE_MIN $low
     dict set result V_PRE_MAX $high
-    set first [figure $pairs limit_out_-0.3 $p]
-    set second [figure $pairs limit_out_0.3 $p]
+    set first [figure $stage2_pairs limit_out_-0.3 $q]
+    set second [figure $stage2_pairs limit_out_0.3 $q]
     dict set result V_OUT_MIN [expr {min($first, $second)}]
     dict set result V_OUT_MAX [expr {max($first, $second)}]
 
-    # second stage
-    set gain2 [figure $stage2 gain2 $s]
-    require "stage-2 gain magnitude" [expr {-$gain2}] 0.5 100.0
-    dict set result GAIN2 $gain2
-    dict set result F_H2 [require F_H2 [figure $stage2 f_h2 $s] 10.0 1e8]
-    set c_s2 [require C_S2 [figure $stage2 c_s2 $s] 1e-12 1e-9]
-    set beta_in2 [require beta_in2 [figure $stage2 beta_in2 $s] 0.0 1.0]
-    dict set result C_IN2 [expr {$beta_in2 * $c_s2}]
-    dict set result C_S2 $c_s2
-    dict set result V_INV0 [figure $stage2 vinv_rest $s]
-    dict set result V_OUT0 [figure $stage2 vout_rest $s]
+    # second stage at each gain code
+    foreach code {00 01 10 11} {
+        set gain2 [figure $stage2 gain2_$code $s]
+        require "stage-2 gain magnitude at code $code" [expr {-$gain2}] 0.5 100.0
+        dict set result GAIN2_$code $gain2
+        dict set result F_H2_$code [require "F_H2 at code $code" [figure $stage2 f_h2_$code $s] 10.0 1e8]
+        set c_s2 [require "C_S2 at code $code" [figure $stage2 c_s2_$code $s] 1e-12 1e-9]
+        set beta_in2 [require "beta_in2 at code $code" [figure $stage2 beta_in2_$code $s] 0.0 1.0]
+        dict set result C_IN2_$code [expr {$beta_in2 * $c_s2}]
+        dict set result C_S2_$code $c_s2
+        dict set result C_LOAD_$code [require "C_LOAD at code $code" [figure $stage2 c_load_$code $s] 0.0 1e-9]
+        dict set result V_INV0_$code [figure $stage2 vinv_rest_$code $s]
+        dict set result V_OUT0_$code [figure $stage2 vout_rest_$code $s]
+
+        # the feedback pair: its law, the current that FB drives into the summing node, and its tuning
+        set currents [dict create]
+        foreach voltage {-0.3 -0.1 0.1 0.3} {
+            dict set currents $voltage [expr {-[figure $stage2_pairs pair_2_${code}_$voltage $q]}]
+        }
+        lassign [fit_pair "stage-2 pair at code $code" $currents 0.3] saturation slope_voltage reverse_slope error
+        set conductance2 [pole_conductance "stage-2 pair at code $code" [admittance $stage2 default_inv_back_$code $s]]
+        set tuned2 [pole_conductance "stage-2 pair at code $code, VCTRL = $top V" \
+                        [admittance $stage2 tuned_inv_back_$code $s]]
+        set range_k [tuning_range "stage-2 pair at code $code" [expr {$tuned2 / $conductance2}] $middle $width $top]
+        set at_zero [tuning 0.0 $range_k $middle $width]
+        dict set result I_S2_$code [expr {$saturation / $at_zero}]
+        dict set result V_E2_$code $slope_voltage
+        dict set result K_R2_$code $reverse_slope
+        dict set result G_2_$code [expr {$conductance2 / $at_zero}]
+        dict set result TUNE_K2_$code $range_k
+        dict set fit pair_2_${code}_fit_error_pct $error
+        dict set fit pair_2_${code}_conductance_fs [expr {$conductance2 * 1e15}]
+        dict set fit pair_2_${code}_tuned_conductance_fs [expr {$tuned2 * 1e15}]
+        dict set fit inv_${code}_own_conductance_fs \
+            [expr {[pole_conductance "summing node at code $code" [admittance $stage2 default_inv_own_$code $s]] * 1e15}]
+        dict set fit pair_2_${code}_law_share [require "stage-2 pair at code $code conductance against its law" \
+            [expr {2.0 * $slope_voltage * $conductance2 / $saturation}] 0.05 20.0]
+        foreach y {-0.3 0.3} {
+            set measured [expr {-[figure $stage2_pairs pair_2_far_${code}_$y $q]}]
+            set predicted [pair_current $saturation $slope_voltage $reverse_slope 0.0 $y]
+            dict set fit pair_2_${code}_far_${y}_error_pct [expr {abs($predicted - $measured) / abs($measured) * 100.0}]
+        }
+    }
 
     return [list $result $fit]
 }

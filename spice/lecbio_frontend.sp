@@ -1,9 +1,9 @@
 * Front end
-.subckt lecbio_frontend VDD VSS INP INN OUT MODE VCTRL IREF
+.subckt lecbio_frontend VDD VSS INP INN OUT MODE VCTRL IREF GAIN1 GAIN0
 
 * bias and pseudo-resistor gates
 Xbias VDD VSS IREF MODE VREF VCM IPR IB2 MODE_BUF MODE_INV VTAIL VCASN VCASP lecbio_bias
-Xprbias VDD VSS VCTRL VREF VCM IPR VG1 VG2 lecbio_prbias
+Xprbias VDD VSS VCTRL VREF VCM IPR GAIN1 GAIN0 VG1 VG2 lecbio_prbias
 
 * preamp, its feedback returned on its own output
 Xcore VDD VSS INP INN VPRE VPRE VREF VG1 MODE_BUF MODE_INV VTAIL VCASN VCASP lecbio_preamp_core
@@ -14,7 +14,7 @@ Xcore VDD VSS INP INN VPRE VPRE VREF VG1 MODE_BUF MODE_INV VTAIL VCASN VCASP lec
 XCL VPRE VSS cap_cmim w=19.8u l=19.8u
 
 * second stage
-Xstage2 VDD VSS VPRE OUT OUT VCM VG2 IB2 lecbio_stage2
+Xstage2 VDD VSS VPRE OUT OUT VCM VG2 IB2 GAIN1 GAIN0 lecbio_stage2
 
 * wire loads
 XWpre VPRE VSS cparasitic c=50f

@@ -25,18 +25,19 @@ XU1 D G N1 B sg13_hv_pmos w=0.3u l=10u
 XU2 N1 G S B sg13_hv_pmos w=0.3u l=10u
 .ends lecbio_prbias_mirror
 
-.subckt lecbio_prbias VDD VSS VCTRL VREF VCM IPR VG1 VG2
+.subckt lecbio_prbias VDD VSS VCTRL VREF VCM IPR GAIN1 GAIN0 VG1 VG2
 
 * IPR reference diode
 XMP0 IPR IPR VDD VDD sg13_hv_pmos w=2u l=4u m=10   $ ten 1 nA units in weak inversion
 
 * tuning tail and floor
-XMPT TAIL IPR VDD VDD sg13_hv_pmos w=2u l=4u       $ one unit, 1 nA tail
+XMPT TAIL IPR VDD VDD sg13_hv_pmos w=2u l=4u m=2   $ two units, 2 nA tail
 XMPF NT IPR VDD VDD lecbio_prbias_floor            $ twenty unit lengths, 50 pA floor
 
 * tuning pair against VCM
 * VCTRL at VSS, the default, sends the whole tail to VSS and leaves the floor alone.
-* VCTRL at VDD adds the tail to the floor, 21 times the floor current.
+* VCTRL at VDD adds the tail to the floor, 41 times the floor current. Leakage holds the hot
+* resistance at the default low, and a 1 nA tail tuned the front end's high-pass only 13 times there.
 XMPA VSS VCTRL TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2   $ wide, tail keeps 0.1 V at 1.08 V
 XMPB NT VCM TAIL TAIL sg13_hv_pmos w=20u l=1u ng=2      $ matches XMPA
 
@@ -55,7 +56,7 @@ XMNRD2 SB2 SB2 VSS VSS sg13_hv_nmos w=4u l=2u      $ matches XMND2
 * Each dummy replica is held off and leaks from its drain junction as its replica does.
 * Hot, that leakage is as large as the preamp replica channel current, so the loop subtracts it.
 XMDR1 SB1 VDD VREF VREF sg13_hv_pmos w=45.6u l=4u ng=152   $ matches XMR1
-XMDR2 SB2 VDD VCM VCM sg13_hv_pmos w=2.7u l=4u ng=9        $ matches XMR2
+XMDR2 SB2 VDD VCM VCM sg13_hv_pmos w=9.6u l=4u ng=32        $ matches XMR2A to XMR2D
 
 * preamp replica loop
 XMR1 D1 VG1 VREF VREF sg13_hv_pmos w=45.6u l=4u ng=152   $ 152 fingers of 0.3 um, 16 TOhm a pair
@@ -66,8 +67,47 @@ XMPM1 VG1 P1 VDD VDD lecbio_prbias_mirror          $ replica current into VG1
 XMNRM1 VG1 SB1 VSS VSS sg13_hv_nmos w=4u l=2u      $ reference current out of VG1
 XC1 VREF VG1 cap_cmim w=25.8u l=25.8u              $ 1 pF dominant pole, VG1 follows VREF ripple
 
+* gain decode for the second-stage replica
+* Group B is in use at codes 01, 10 and 11, C at 10 and 11, D at 11 alone.
+XPO1 NOR2 GAIN1 PO1 VDD sg13_lv_pmos w=0.15u l=1u
+XPO2 PO1 GAIN0 VDD VDD sg13_lv_pmos w=0.15u l=1u
+XNO1 NOR2 GAIN1 VSS VSS sg13_lv_nmos w=0.15u l=1u
+XNO2 NOR2 GAIN0 VSS VSS sg13_lv_nmos w=0.15u l=1u
+XPB ENB NOR2 VDD VDD sg13_lv_pmos w=0.15u l=1u
+XNB ENB NOR2 VSS VSS sg13_lv_nmos w=0.15u l=1u
+XPC1 G1N GAIN1 VDD VDD sg13_lv_pmos w=0.15u l=1u
+XNC1 G1N GAIN1 VSS VSS sg13_lv_nmos w=0.15u l=1u
+XPC2 ENC G1N VDD VDD sg13_lv_pmos w=0.15u l=1u
+XNC2 ENC G1N VSS VSS sg13_lv_nmos w=0.15u l=1u
+XPA1 NAND2 GAIN1 VDD VDD sg13_lv_pmos w=0.15u l=1u
+XPA2 NAND2 GAIN0 VDD VDD sg13_lv_pmos w=0.15u l=1u
+XNA1 NAND2 GAIN1 NA1 VSS sg13_lv_nmos w=0.15u l=1u
+XNA2 NA1 GAIN0 VSS VSS sg13_lv_nmos w=0.15u l=1u
+XPD END NAND2 VDD VDD sg13_lv_pmos w=0.15u l=1u
+XND END NAND2 VSS VSS sg13_lv_nmos w=0.15u l=1u
+
 * second-stage replica loop
-XMR2 D2 VG2 VCM VCM sg13_hv_pmos w=2.7u l=4u ng=9  $ 9 fingers of 0.3 um, 1 TOhm a pair
+* The replica grows with the gain code in groups of 4, 4, 8 and 16 fingers of 0.3 um, 4 at code 00 up
+* to 32 at code 11, so a pair runs 0.44, 0.89, 1.8 or 3.6 TOhm and PR2 times the C_f2 in use stays put.
+* A group out of use has its gate pulled up from VDD through an NMOS, to about 0.1 V above VCM,
+* since at 70 C a group with its gate on VCM leaks more than the pA reference. Its drain stays on D2,
+* so the dummy matches the junctions of all 32 fingers at every code, and no switch touches the pA node.
+XMR2A D2 VG2 VCM VCM sg13_hv_pmos w=1.2u l=4u ng=4
+XMR2B D2 GB VCM VCM sg13_hv_pmos w=1.2u l=4u ng=4
+XMR2C D2 GC VCM VCM sg13_hv_pmos w=2.4u l=4u ng=8
+XMR2D D2 GD VCM VCM sg13_hv_pmos w=4.8u l=4u ng=16
+
+* group gate switches, thick oxide so that VG2 takes no tunnelling current
+* Each pair is driven by complementary lines. A PMOS pull-up on the same line as the switch to VG2
+* conducts between them while the line crosses mid-rail, and the transient stops on that edge.
+XMSB GB ENB VG2 VSS sg13_hv_nmos w=0.3u l=0.45u
+XMOB VDD NOR2 GB VSS sg13_hv_nmos w=0.3u l=0.45u
+XMSC GC ENC VG2 VSS sg13_hv_nmos w=0.3u l=0.45u
+XMOC VDD G1N GC VSS sg13_hv_nmos w=0.3u l=0.45u
+XMSD GD END VG2 VSS sg13_hv_nmos w=0.3u l=0.45u
+XMOD VDD NAND2 GD VSS sg13_hv_nmos w=0.3u l=0.45u
+
+* second-stage sense and mirror
 XMND2 D2 D2 VSS VSS sg13_hv_nmos w=4u l=2u         $ as XMND1
 XMNM2 P2 D2 VSS VSS sg13_hv_nmos w=4u l=2u         $ matches XMND2
 XMPD2 P2 P2 VDD VDD lecbio_prbias_mirror           $ matches XMPRD
@@ -87,4 +127,7 @@ XCP8 TAIL VSS cparasitic c=2f
 XCP9 RB VSS cparasitic c=2f
 XCP10 SB1 VSS cparasitic c=2f
 XCP11 SB2 VSS cparasitic c=2f
+XCP12 GB VSS cparasitic c=2f
+XCP13 GC VSS cparasitic c=2f
+XCP14 GD VSS cparasitic c=2f
 .ends lecbio_prbias

@@ -44,7 +44,7 @@ foreach params $parameter_files {
     } -match glob -result {0 {lecbio_frontend_tb: * checks, 0 failed}}
 
     test model_tb-2.$corner "high-pass corner at $corner" -body {
-        run_testbench $params 1.0e-3 highpass
+        run_testbench $params 5.0e-3 highpass
     } -match glob -result {0 {lecbio_frontend_tb: * checks, 0 failed}}
 }
 

@@ -17,7 +17,7 @@ VCTL VC0 0 pwl 0 0 3 0 3.001 {vdd} 6 {vdd} 6.001 0
 RCTL VC0 VCTRL 10k
 
 * block under test
-XB VDD 0 VCTRL VREF VCM IPR VG1 VG2 lecbio_prbias
+XB VDD 0 VCTRL VREF VCM IPR 0 VDD VG1 VG2 lecbio_prbias
 
 * gate loads of two preamp pairs and two second-stage pairs
 X1 VREF VREF VG1 VREF lecbio_pseudores

@@ -16,7 +16,7 @@ VCTL VC0 0 dc 0
 RCTL VC0 VCTRL 10k
 
 * block under test at the default VCTRL
-XB VDD 0 VCTRL VREF VCM IPR VG1 VG2 lecbio_prbias
+XB VDD 0 VCTRL VREF VCM IPR 0 VDD VG1 VG2 lecbio_prbias
 
 * preamp pairs, one measured and one at rest
 VA1 A1 VREF dc 0 ac 1

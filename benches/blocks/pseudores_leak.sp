@@ -16,7 +16,7 @@ VCTL VC0 0 dc 0
 RCTL VC0 VCTRL 10k
 
 * block under test at the default VCTRL
-XB VDD 0 VCTRL VREF VCM IPR VG1 VG2 lecbio_prbias
+XB VDD 0 VCTRL VREF VCM IPR 0 VDD VG1 VG2 lecbio_prbias
 
 * preamp pair, both terminals moved together against the well
 * With A and B at one level the channel carries nothing, so the well current is the junction current.

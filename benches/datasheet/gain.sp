@@ -36,5 +36,16 @@ let edge = gain_high_db - 3
 meas ac fhp_high_hz when gain_db=$&edge rise=1
 meas ac fh_high_hz when gain_db=$&edge fall=last
 wrdata gain_high.txt gain_db
+
+* high mode at the other gain codes
+set code = "00"
+alter @vgain0[dc] = 0
+.include benches/datasheet/gain_code.ctl
+set code = "10"
+alter @vgain1[dc] = $supply
+.include benches/datasheet/gain_code.ctl
+set code = "11"
+alter @vgain0[dc] = $supply
+.include benches/datasheet/gain_code.ctl
 .endc
 .end

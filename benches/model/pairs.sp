@@ -1,12 +1,17 @@
-lecbio model fit, pseudo-resistor pairs and output limits
+lecbio model fit, preamp pseudo-resistor pairs and output limit
 
 * bias blocks as in lecbio_frontend
 VDD vdd 0 {vdd}
 IREF vdd iref 100n
 Vmode mode 0 {vdd}
 Vctrl vctrl 0 0
+Vgain1 gain1 0 0
+Vgain0 gain0 0 {vdd}
 Xbias vdd 0 iref mode vref vcm ipr ib2 mode_buf mode_inv vtail vcasn vcasp lecbio_bias
-Xprbias vdd 0 vctrl vref vcm ipr vg1 vg2 lecbio_prbias
+Xprbias vdd 0 vctrl vref vcm ipr gain1 gain0 vg1 vg2 lecbio_prbias
+
+* stage-2 bias sink, taken by a diode as the second stage's reference would take it
+XLib2 ib2 ib2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=2
 
 * drawn core, its two input nodes and FB held by sources
 Vp inp 0 dc 0
@@ -15,13 +20,6 @@ Xcore vdd 0 inp inn vpre fb vref vg1 mode_buf mode_inv vtail vcasn vcasp lecbio_
 Vfb fb vref dc 0
 Vnm xcore.nm vref dc 0
 Vnp xcore.np vref dc 0
-
-* second stage, its summing node and FB held by sources
-Vin2 in2 vref dc 0
-Xs2 vdd 0 in2 out fb2 vcm vg2 ib2 lecbio_stage2
-Vfb2 fb2 vcm dc 0
-Vinv xs2.inv vcm dc 0
-XCadc out 0 cap_cmim w=51.6u l=51.6u
 
 .control
 set noaskquit
@@ -41,22 +39,14 @@ foreach v -0.3 -0.1 0.1 0.3
   op
   echo "pair_n_{$v} = $&i(vnm)"
   alter @vnm[dc] = 0
-  alter @vinv[dc] = $v
-  op
-  echo "pair_2_{$v} = $&i(vinv)"
-  alter @vinv[dc] = 0
 end
 
-* feedback pairs with their output end moved instead
+* feedback pair with its output end moved instead
 foreach v -0.3 0.3
   alter @vfb[dc] = $v
   op
   echo "pair_n_far_{$v} = $&i(vnm)"
   alter @vfb[dc] = 0
-  alter @vfb2[dc] = $v
-  op
-  echo "pair_2_far_{$v} = $&i(vinv)"
-  alter @vfb2[dc] = 0
 end
 
 * saturation current of the non-inverting pair against VCTRL
@@ -76,16 +66,12 @@ foreach offset -1 -0.1 -0.05 0 0.05 0.1 1
 end
 alter @vctrl[dc] = 0
 
-* output limits, each stage driven 0.3 V past balance
+* preamp output limits, driven 0.3 V past balance
 foreach v -0.3 0.3
   alter @vnp[dc] = $v
   op
   echo "limit_pre_{$v} = $&v(vpre)"
-  alter @vnp[dc] = 0
-  alter @vinv[dc] = $v
-  op
-  echo "limit_out_{$v} = $&v(out)"
-  alter @vinv[dc] = 0
 end
+alter @vnp[dc] = 0
 .endc
 .end

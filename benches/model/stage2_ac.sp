@@ -5,17 +5,21 @@ VDD vdd 0 {vdd}
 IREF vdd iref 100n
 Vmode mode 0 {vdd}
 Vctrl vctrl 0 0
+Vgain1 gain1 0 0
+Vgain0 gain0 0 {vdd}
 Xbias vdd 0 iref mode vref vcm ipr ib2 mode_buf mode_inv vtail vcasn vcasp lecbio_bias
-Xprbias vdd 0 vctrl vref vcm ipr vg1 vg2 lecbio_prbias
+Xprbias vdd 0 vctrl vref vcm ipr gain1 gain0 vg1 vg2 lecbio_prbias
 
 * preamp output as a source at the preamp's rest level, near VREF
 Vpre vpre vref dc 0 ac 0
 
 * second stage, its loop closed at ac by a follower that can be turned off
-Xs2 vdd 0 vpre out fb vcm vg2 ib2 lecbio_stage2
+* Vfbd drives FB on its own once the follower is off.
+Xs2 vdd 0 vpre out fb vcm vg2 ib2 gain1 gain0 lecbio_stage2
 Lbreak out fb 1e12
 Cfb fb fb_drive 1
-Efb fb_drive 0 out 0 1
+Efb fb_drive fb_source out 0 1
+Vfbd fb_source 0 dc 0 ac 0
 
 * current injection into the summing node
 Iinject 0 xs2.inv dc 0 ac 0
@@ -29,36 +33,43 @@ LOADS
 .control
 set noaskquit
 set stage2 = xs2
-.include benches/settle.ctl
-echo "vout_rest = $&v(out)"
-echo "vinv_rest = $&v(xs2.inv)"
+let vsup = @vdd[dc]
+set supply = "$&vsup"
 
-* closed loop: gain, corners and the load on the preamp
-alter @vpre[acmag] = 1
-alias measured_analysis ac dec 10 1m 1meg
-.include benches/rest.ctl
-let gain = v(out)/v(vpre)
-let magnitude = mag(gain)
-let gain_real = real(gain)
-meas ac gain2 find gain_real at=10
-meas ac peak max magnitude
-let edge = peak/sqrt(2)
-meas ac f_h2 when magnitude=$&edge fall=last
-meas ac f_hp2 when magnitude=$&edge rise=1
-let c_in = imag(-i(vpre)/v(vpre))/(2*pi*frequency)
-meas ac c_load find c_in at=100
+* each gain code at the default VCTRL, GAIN1 the first digit
+set setting = default
+set code = "00"
+alter @vgain1[dc] = 0
+alter @vgain0[dc] = 0
+.include benches/model/stage2_code.ctl
+set code = "01"
+alter @vgain0[dc] = $supply
+.include benches/model/stage2_code.ctl
+set code = "10"
+alter @vgain1[dc] = $supply
+alter @vgain0[dc] = 0
+.include benches/model/stage2_code.ctl
+set code = "11"
+alter @vgain0[dc] = $supply
+.include benches/model/stage2_code.ctl
 
-* loop opened: input coupling and summing-node capacitance
-alter @efb[gain] = 0
-alias measured_analysis ac lin 1 100 100
-.include benches/rest.ctl
-let beta_in2 = real(v(xs2.inv)/v(vpre))
-echo "beta_in2 = $&beta_in2"
-alter @vpre[acmag] = 0
-alter @iinject[acmag] = 1
-alias measured_analysis ac lin 1 100 100
-.include benches/rest.ctl
-let c_s2 = -1/(2*pi*100*imag(v(xs2.inv)))
-echo "c_s2 = $&c_s2"
+* each gain code with VCTRL at VDD, the feedback pair's conductance alone
+* Each analysis checks that it took its own operating point at rest, so these take none before.
+set setting = tuned
+alter @vctrl[dc] = $supply
+set code = "00"
+alter @vgain1[dc] = 0
+alter @vgain0[dc] = 0
+.include benches/model/stage2_admittance.ctl
+set code = "01"
+alter @vgain0[dc] = $supply
+.include benches/model/stage2_admittance.ctl
+set code = "10"
+alter @vgain1[dc] = $supply
+alter @vgain0[dc] = 0
+.include benches/model/stage2_admittance.ctl
+set code = "11"
+alter @vgain0[dc] = $supply
+.include benches/model/stage2_admittance.ctl
 .endc
 .end

@@ -1,67 +1,71 @@
 # Real-number model
 
-model/lecbio_frontend.sv is the front end as equations in real-number SystemVerilog, with the ports INP, INN, MODE, VCTRL and OUT. It holds the two input nodes as charges drained by their pseudo-resistor pairs, the preamp as one pole towards its closed-loop target between its output limits, and the second stage in the same form between OUT's limits. It integrates at a fixed step DT that each testbench states, starts from its DC state for the inputs at time zero, and leaves out noise, mismatch, common-mode and supply rejection, the preamp's slew limit and the feedthrough zeros of C_f and C_in2. Every parameter defaults to NaN, so a parameter left unset makes OUT NaN.
+model/lecbio_frontend.sv is the front end as equations in real-number SystemVerilog. It holds the two input nodes as charges drained by their pseudo-resistor pairs, the preamp as one pole towards its closed-loop target between its output limits, and the second stage in the same form between OUT's limits, at the gain code on its two logic pins. It integrates at a fixed step DT that each testbench states and starts from its DC state for the inputs at time zero. Every parameter defaults to NaN, so a parameter left unset makes OUT NaN, and so does a gain pin that is neither 0 nor 1.
+
+| Port | Type | Function |
+|---|---|---|
+| inp, inn | real in | electrode voltages |
+| mode | logic in | 0 selects the 40 Hz band, 1 the 150 Hz band |
+| vctrl | real in | high-pass tuning voltage, 0 for the default |
+| gain1, gain0 | logic in | gain code, 00, 01, 10 and 11 for 6, 12, 18 and 24 dB in stage 2 |
+| out | real out | OUT |
+
+The model leaves out noise, mismatch, common-mode and supply rejection, the preamp's slew limit and the feedthrough zeros of C_f and C_in2. It takes the gain code as static. A change of code takes effect at the next step, without the charge that the switched feedback units carry over.
 
 ## The fit
 
-The sign-off bench `model` (signoff/lecbio.toml, command scripts/model_bench.tcl) fits the parameters at the corner that the sign-off gives it, from three block decks in benches/model/ that it runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
+The sign-off bench `model` (signoff/lecbio.toml, command scripts/model_bench.tcl) fits the parameters at the corner that the sign-off gives it, from four block decks in benches/model/ that it runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The bias and gate bias are the schematics that lecbio_frontend uses. The whole front end's own corners and any nominal value are never used in the fit.
 
 | Deck | Block | Parameters |
 |---|---|---|
-| core_ac.sp | the drawn core, extracted, with the loop opened at FB by a 1e12 H inductor and FB and OUT driven in turn through 1 F | transconductance per mode, the loop's conductance and the core's output capacitance from the four admittances of FB and OUT joined, the summing-node capacitance, C_in and C_f, and the coupling KAPPA of the two input nodes |
-| stage2_ac.sp | lecbio_stage2 and the capacitors that lecbio_frontend puts on the preamp output and OUT, with the 4 pF ADC load | stage-2 gain and closed-loop pole, C_in2, its summing-node capacitance, and the load on the preamp output |
-| pairs.sp | the core's two input nodes and the stage-2 summing node held 0.3 and 0.1 V either side of rest, the feedback ends moved 0.3 V with the node at rest, and VCTRL swept | each pair's large-signal law, the tuning law of VCTRL, and the output limits of both stages |
+| core_ac.sp | the drawn core, extracted, with the loop opened at FB by a 1e12 H inductor and FB and OUT driven in turn through 1 F, in low mode, in high mode and in high mode with VCTRL at VDD | transconductance per mode, the loop's conductance and the core's output capacitance, the summing-node capacitance, C_in, C_f, the coupling KAPPA of the two input nodes, and the admittance of both input nodes from 1 mHz to 100 Hz |
+| stage2_ac.sp | lecbio_stage2 and the capacitors that lecbio_frontend puts on the preamp output and OUT, with the 4 pF ADC load, at each gain code, and at each code again with VCTRL at VDD | stage-2 gain and closed-loop pole, C_in2, its summing-node capacitance, the load on the preamp output, and the summing node's admittance from 1 mHz to 100 Hz |
+| pairs.sp | the core's two input nodes held 0.3 and 0.1 V either side of rest, FB moved 0.3 V with the node at rest, and VCTRL swept | each preamp pair's large-signal law, the shape of the tuning law, and the preamp's output limits |
+| pairs_stage2.sp | the stage-2 summing node held 0.3 and 0.1 V either side of rest and FB moved 0.3 V, at each gain code | the stage-2 pair's large-signal law at each code, and OUT's limits at code 01 |
 
-Each pair follows I = I_S (exp(x / V_E) - exp(y / V_E)) / (1 + exp(y / V_E)) exp(K_R |x - y|), the law of two weak-inversion devices in series with the second one following the far end y. The feedback pairs are bootstrapped from their output end, and the pair of the non-inverting node returns to VREF (y = 0). The bias and gate bias are the schematics that lecbio_frontend uses. The whole front end's own corner and any nominal value are never used in the fit.
+Each pair follows I = I_S (exp(x / V_E) - exp(y / V_E)) / (1 + exp(y / V_E)) exp(K_R |x - y|) S(x - y), the law of two weak-inversion devices in series with the second one following the far end y. The feedback pairs are bootstrapped from their output end, and the pair of the non-inverting node returns to VREF (y = 0). The factor S(d) = 1 + (2 V_E G / I_S - 1) / cosh(d / V_E) gives the pair its conductance at rest G and fades into the large-signal law within a few V_E, so the fitted I_S, V_E and K_R hold at 0.3 V from rest. S is flat at rest, so a small signal sees G whatever its amplitude.
 
-The bench then runs the model in Icarus (model/sweep_tb.sv, step 20 us) on a coarse and a fine frequency sweep, finds each upper corner as the last 3 dB fall below the peak, as the ac bench takes it, and runs benches/ac.sp on the transistors in the same command. scripts/model_fit.tcl holds the fit and the corner search, which tests/model_fit.test covers.
+## Conductance at rest
+
+The high-pass corner is set by each pair's conductance at rest, so the fit takes it as its own figure from the node's admittance, with the node at its own rest level and every junction of the circuit in the operating point. At 70 C the junction leakage moves the rest levels, and at fast_hot it lifts the stage-2 summing node well above VCM, so the conductance at rest is not the large-signal law's slope.
+
+| Pair | Conductance that the model takes |
+|---|---|
+| preamp feedback pair, NM to FB | the current that FB drives into NM, NM's own admittance times NM's share of FB's swing |
+| non-inverting pair, NP to VREF | NP's own admittance |
+| stage-2 feedback pair, summing node to OUT, at each code | the current that FB drives into the summing node, found in the same way |
+
+For a feedback pair the model takes the current from the output end and not the node's own conductance. The loop holds the node nearly still, so only the current that the output end drives into it sets the corner. The node's own conductance also holds the junctions from the node to its wells, which are AC ground. At fast_hot the stage-2 summing node's junction to the VCM well is forward biased, and its own conductance is far above the current from FB. The bench prints both for each node (nm_own_conductance_fs and pair_n_conductance_fs, inv_CODE_own_conductance_fs and pair_2_CODE_conductance_fs).
+
+The pair's middle node makes the conductance change with frequency. The fit therefore reads it at the pair's own pole, the frequency at which it equals the susceptance of the capacitance across the pair, both from the same admittance. For the non-inverting pair, whose node holds the whole input capacitance, that pole lies below the sweep at the default VCTRL, and the fit takes the conductance at the sweep's lowest frequency, 1 mHz.
+
+The tuning law of each pair is 1 + K / (1 + exp(-(VCTRL - MID) / WIDTH)), and it multiplies both I_S and G. MID and WIDTH come from the saturation current of the non-inverting pair against VCTRL. K comes from the ratio of the pair's conductance at rest with VCTRL at VDD to that at the default, so the model meets the transistors at both ends of the range. The stage-2 pair tunes with VCTRL as well, since VG2 takes its reference current from the same tuning pair, and it has its own K at each code.
+
+The fit leaves out the node's conductance to its wells, since the loop holds the node still. It leaves out the frequency dependence of a pair's admittance away from its pole, including any that the feedback units out of use add below the pole, and the large-signal law's shape between its fitted points.
 
 ## Agreement with the transistors
 
-Every figure in this section comes from `make model` at commit 0d7fd27, which runs `signoff sim signoff/lecbio.toml model --corner tt,slow_cold,fast_hot`, with the preamp core extracted and the other blocks as schematics. The transistor columns are the whole front end's ac bench in the same run.
+The bench runs the model in Icarus (model/sweep_tb.sv) at code 01 with 10 uV across the inputs, on a coarse and then a fine frequency sweep for each corner. Each upper corner is the last 3 dB fall below the peak, at a 20 us step. The high-pass corner is the first 3 dB rise to the peak, in low mode at the default VCTRL at a 5 ms step, and in high mode with VCTRL at VDD at a 0.5 ms step. In the same command the bench runs benches/ac.sp on the whole front end for the upper corners and the default high-pass corner (fhp_hz, low mode), and benches/model/tuned_ac.sp, which takes the tune bench's corner at VCTRL at VDD in high mode, as the fixture ties MODE high.
 
-| Corner | Low mode, model / transistors | Error | High mode, model / transistors | Error |
-|---|---|---|---|---|
-| tt | 44.55 / 43.95 Hz | 1.37 % | 224.1 / 217.6 Hz | 2.97 % |
-| slow_cold | 45.81 / 45.20 Hz | 1.35 % | 230.5 / 223.2 Hz | 3.24 % |
-| fast_hot | 41.51 / 40.70 Hz | 2.00 % | 202.9 / 198.2 Hz | 2.36 % |
+| Row | Figure | Limit |
+|---|---|---|
+| model_fh_low | upper corner, low mode | within 10 % |
+| model_fh_high | upper corner, high mode | within 10 % |
+| model_fhp | high-pass corner, low mode, default VCTRL | within 20 % |
+| model_fhp_tuned | high-pass corner, high mode, VCTRL at VDD | within 20 % |
 
-The rows model_fh_low and model_fh_high allow 10 %. doc/failures.md records the first fit, which ran 9 % high because it missed the coupling of the two input nodes through the input pair.
+You read the four errors of each corner in the sign-off table of `make model`, which runs `signoff sim signoff/lecbio.toml model --corner tt,slow_cold,fast_hot` with the preamp core extracted and the other blocks as schematics. Design failures, section "Model upper corner 9 % above the transistors", records the first fit, which missed the coupling of the two input nodes through the input pair.
 
-| Fitted at | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Transconductance, low / high mode (nS) | 587.4 / 2921 | 649.1 / 3237 | 495.0 / 2442 |
-| Coupling KAPPA | 0.0768 | 0.0689 | 0.0876 |
-| Measured NP less NM node capacitance (fF) | 26.3 | 18.3 | 31.7 |
-| Tuning law, K / middle / width | 18.5 / 0.599 V / 40 mV | 19.0 / 0.537 V / 36 mV | 5.1 / 0.659 V / 47 mV |
-| Fit error of the NM pair at 0.1 V, FB at -0.3 V, FB at +0.3 V | 1.9 / 9.6 / 2.6 % | 6.5 / 2.8 / 0.4 % | 10.4 / 294 / 68 % |
-| Fit error of the NP pair at 0.1 V | 1.5 % | 6.5 % | 21 % |
-| Fit error of the stage-2 pair at 0.1 V, FB at -0.3 V, FB at +0.3 V | 16 / 218 / 190 % | 38 / 10 / 22 % | 225 / 1720 / 542 % |
-
-The model gives both input nodes the mean of their two measured capacitances, so that it passes no common mode. The measured difference of 18 to 32 fF is far more than the transistors' CMRR of 76 dB or more allows for, so it is taken as an error of the measurement and not used.
-
-The pair law fits the core's pairs well at tt and slow_cold. At fast_hot, junction leakage at 70 C adds a current that the law does not hold, and with the feedback end moved the fit is off by up to three times. The stage-2 pair, whose output device follows OUT through a level shift, fits the law only roughly at every corner. These errors bear on the large-signal records below, not on the small-signal rows.
+The model gives both input nodes the mean of their two measured capacitances, so that it passes no common mode. The measured difference (node_capacitance_difference_ff) is far more than the transistors' CMRR allows for, so it is taken as an error of the measurement and not used. The large-signal law fits the core's pairs well at tt and slow_cold. At fast_hot, junction leakage at 70 C adds a current that the law does not hold, and the stage-2 pair, whose output device follows OUT through a level shift, fits the law only roughly at every corner. The bench prints the fit error of each pair at 0.1 V and with its far end moved (pair_*_error_pct). These errors bear on the large-signal records below, not on the small-signal rows.
 
 ## Records
 
-The same bench runs the model on the synthetic ECG of tests/cases/ (scripts/ecg_synth.tcl, the dynamical model of McSharry et al., IEEE Transactions on Biomedical Engineering, 2003), at 60 and 120 beats per minute with a 1 mV R wave, 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode, in both modes at a 50 us step (model/record_tb.sv). The R-wave gain is OUT's R peak above its level 100 ms before, against the same on the inputs, in the record's second half.
+The same bench runs the model at code 01 on the synthetic ECG of tests/cases/ (scripts/ecg_synth.tcl, the dynamical model of McSharry et al., IEEE Transactions on Biomedical Engineering, 2003), at 60 and 120 beats per minute with a 1 mV R wave, 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode, in both modes at a 50 us step (model/record_tb.sv). The R-wave gain is OUT's R peak above its level 100 ms before, against the same on the inputs, in the record's second half. The bench prints it with OUT's mean over the same half.
 
-| Corner | R-wave gain, 60 bpm, low / high mode | R-wave gain, 120 bpm, low / high mode | OUT's mean, less its rest level |
-|---|---|---|---|
-| tt | 51.60 / 51.90 dB | 51.19 / 51.79 dB | 10.7 to 11.4 mV |
-| slow_cold | 51.62 / 51.92 dB | 51.21 / 51.79 dB | 9.5 to 10.5 mV |
-| fast_hot | 51.31 / 51.73 dB | 50.75 / 51.51 dB | 1.2 to 1.5 mV |
-
-The electrode step record holds the inputs at rest, steps INN by 300 mV at 10 ms and runs in high mode at a 5 ms step until OUT is back within 1 mV of its level before the step, or for two hours. A transistor transient of the positive step on the whole front end (benches/model/step.sp) runs until the preamp output is a quarter of its swing back from its upper limit, and the bench compares the discharge current of the non-inverting input node, the node's capacitance times its slope, with the model's at 1, 2, 5, 10, 20, 50, 100 and 200 s after the step where both runs reach them. The row step_discharge_current allows a factor of 2.
-
-| Corner | Positive step, OUT back within 1 mV | Preamp out of saturation, model / transistors | Negative step, OUT back within 1 mV (model only) | Worst current ratio, points compared |
-|---|---|---|---|---|
-| tt | 207 s | 157 / 137 s | 2995 s | 1.35, 7 |
-| slow_cold | 319 s | 156 / 144 s | 3417 s | 1.46, 7 |
-| fast_hot | 63 s | 55 / 27 s | 776 s | 1.24, 5 |
-
-After a positive step the non-inverting node sits above VREF, where its pair opens exponentially, so it drains within minutes. After a negative step the node sits below VREF, where the pair carries only its saturation current (1.6 fA at -0.3 V at tt, pairs.sp), and the model takes 13 to 57 minutes. A transient of the negative step on transistors stops at the edge (doc/failures.md), so that figure comes from the model alone.
+The electrode step record holds the inputs at rest, steps INN by 300 mV at 10 ms and runs in high mode at a 5 ms step until OUT is back within 1 mV of its level before the step, or for two hours. A transistor transient of the positive step on the whole front end (benches/model/step.sp) runs until the preamp output is a quarter of its swing back from its upper limit. The bench compares the discharge current of the non-inverting input node, the node's capacitance times its slope, with the model's at 1, 2, 5, 10, 20, 50, 100 and 200 s after the step where both runs reach them. The row step_discharge_current allows a factor of 2. A transistor transient of the negative step stops at the edge (Design failures, section "Negative electrode step on transistors"), so its recovery comes from the model alone.
 
 ## Testbench
 
-model/lecbio_frontend_tb.sv checks the model against its own fitted equations: the passband gain at 4 Hz and the gain at each upper corner in both modes, the high-pass corner at the default VCTRL, and OUT reaching both limits and never passing them. It fails on NaN at OUT at any step after power-up. tests/model_tb.test runs it with the parameters of each corner in model/params/, which `make model` writes, and checks that a parameter left out fails it.
+model/lecbio_frontend_tb.sv checks the model against its own fitted equations at every gain code: the passband gain at 10 Hz and the gain at each upper corner in both modes, and the gain at the high-pass corner at the default VCTRL. At code 01 it also checks that OUT reaches both limits and never passes them. It fails on NaN at OUT at any step after power-up. tests/model_tb.test runs it with the parameters of each corner in model/params/, which `make model` writes, and checks that a parameter left out fails it.
+
+tests/model_fit.test checks the fit and the corner searches on synthetic cases of known answer: first-order corners, a pair with a middle node and a tuning law, each recovered closely. It checks that a corner off by a factor of 2 fails its row, that a conductance, current or tuning ratio of swapped sign has no fit, and that a missing or garbled simulation output or a NaN or unknown value from Icarus fails.

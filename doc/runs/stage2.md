@@ -1,6 +1,6 @@
 # Second stage and its Miller OTA
 
-lecbio_stage2 is an inverting capacitive amplifier of 12 dB. Four 4 pF cap_cmim units from IN and one from the feedback return FB meet at the inverting input of lecbio_ota_miller. Each unit has its top plate on the low-impedance side, on IN, FB and VSS. A pseudo-resistor pair across the feedback unit holds the DC level, and the non-inverting input sits at VCM through a lecbio_pseudores and a 4 pF unit to VSS. That balancing pair takes the gate current of the other input device, so the two drops cancel at OUT.
+lecbio_stage2 is an inverting capacitive amplifier of 6, 12, 18 or 24 dB, set by the static pins GAIN1 and GAIN0. Four 4 pF cap_cmim units from IN meet at the inverting input of lecbio_ota_miller with a feedback capacitor of 1, 1, 2 and 4 pF units (see Gain code below). The block runs recorded in this note were made before the gain code, when the feedback capacitor was one 4 pF unit from FB. Each unit has its top plate on the low-impedance side, on IN, FB and VSS. A pseudo-resistor pair across the feedback unit holds the DC level, and the non-inverting input sits at VCM through a lecbio_pseudores and a 4 pF unit to VSS. That balancing pair takes the gate current of the other input device, so the two drops cancel at OUT.
 
 lecbio_ota_miller is a two-stage OTA. An sg13_lv_nmos input pair of 0.5 um by 1 um (gate tunnelling of a few fA) with a PMOS mirror load drives a PMOS common-source output of about 80 nA. A 1.5 pF cap_cmim with a 650 kOhm rhigh nulling resistor compensates it. All its bias is copied from the 20 nA that the bias block sinks from IB.
 
@@ -52,6 +52,19 @@ Lowering gmin from 1e-15 S to 1e-17 S moves the high-pass corner by less than 0.
 With lecbio_pseudores itself across C_f2 (gates on VG2, wells on VCM) the pair conducts far more with OUT above VCM than below it. benches/blocks/stage2_large.sp at tt on that earlier revision moved the OUT mean by -291 mV, clipped the troughs at VSS and gave 9.2 % distortion. Those figures come from a run of that earlier revision, which was not run again for the recorded results.
 
 The feedback pair is now two devices inside lecbio_stage2. The device on the inverting side keeps its gate on VG2 and its well on VCM. The device on the output side has its well on FB and its gate on FB less (VCM - VG2). A level shift makes that voltage. A replica of a hundred pair units with its source at VCM and its gate on VG2 sets a current of a few pA. An sg13_hv_nmos mirror copies it into a diode-connected replica whose source sits at FB. Both devices then see the same gate and well bias whatever the swing, and the mean shift falls to the values in the table. Both devices copy the geometry of lecbio_pseudores (0.3 um by 10 um), so the variant must follow any change to that cell.
+
+## Gain code
+
+| Code (GAIN1 GAIN0) | C_f2 in use | Stage-2 gain | Front end gain |
+|---|---|---|---|
+| 00 | 8 pF | 6 dB | 46 dB |
+| 01 | 4 pF | 12 dB | 52 dB |
+| 10 | 2 pF | 18 dB | 58 dB |
+| 11 | 1 pF | 24 dB | 64 dB |
+
+Each C_f2 unit keeps its bottom plate on INV. Its top plate goes through an LV transmission gate to FB while the unit is in use and through a minimum one to VCM while it is not, so no switch touches INV and a unit out of use holds only the DC level of the plate it left. U1 never leaves FB, and its gate is tied on so that every unit has the same series device. The decode is static CMOS from the two pins, in lecbio_stage2 for the plate switches and in lecbio_prbias for the gate-bias replica, which grows with the code in groups of 4, 4, 8 and 16 fingers so that the feedback pair's resistance times the C_f2 in use stays put. The balancing pair on NINP shares VG2 and follows. Because VCM carries half the supply ripple, NINP takes 0.78 pF of its capacitance from VCM, which cancels the ripple that the unit out of use brings onto INV at code 01 (doc/failures.md).
+
+The block benches in benches/blocks/ tie code 01 and set VG2 for 1 TOhm per pair, and they have not been run again since the gain code was built. The gain, corners, high-pass corner and supply rejection of the whole front end at every code come from the sign-off's gain_codes bench, its stage-2 phase margins at every code from the loop bench, and its step at a code change from the code_change bench.
 
 ## Limits of these benches
 
