@@ -1,13 +1,13 @@
 * Response at one gain code
 * The deck sets code to the code's two digits and supply to VDD, and has already set
-* the code's pins. Figures print with the code in their names.
+* the code's pins. Figures print with the code in their names. Each analysis at rest retakes
+* its own operating point, so only the deck's first code needs the settle step.
 
 * low mode, gain and both corners
 alter @vmode[dc] = 0
 alter @vp[acmag] = 0.5
 alter @vn[acmag] = 0.5
 alter @vdd[acmag] = 0
-.include benches/settle.ctl
 alias measured_analysis ac dec 20 10u 10k
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
@@ -21,7 +21,6 @@ echo "fhp_{$code}_hz = $&fhp"
 echo "fh_low_{$code}_hz = $&fh_low"
 
 * high mode, gain and upper corner
-* The analysis at rest retakes its own operating point, so no second settle step is needed.
 alter @vmode[dc] = $supply
 alias measured_analysis ac dec 20 1 10k
 .include benches/rest.ctl

@@ -87,13 +87,13 @@ alter @ipre[acmag] = 0
 
 * second-stage loop with the ADC load at every gain code, high mode
 * The feedback factor is largest at code 00, so the worst margin is printed as pm_stage2_deg.
+* Each analysis at rest retakes its own operating point, so a code needs no settle step of its own.
 set code = "01"
 .include benches/stage2_margin.ctl
 set worst_margin = "$&margin"
 
 set code = "00"
 alter @vgain0[dc] = 0
-.include benches/settle.ctl
 .include benches/stage2_margin.ctl
 if margin < $worst_margin
   set worst_margin = "$&margin"
@@ -101,7 +101,6 @@ end
 
 set code = "10"
 alter @vgain1[dc] = $&vsup
-.include benches/settle.ctl
 .include benches/stage2_margin.ctl
 if margin < $worst_margin
   set worst_margin = "$&margin"
@@ -109,7 +108,6 @@ end
 
 set code = "11"
 alter @vgain0[dc] = $&vsup
-.include benches/settle.ctl
 .include benches/stage2_margin.ctl
 if margin < $worst_margin
   set worst_margin = "$&margin"

@@ -1,9 +1,9 @@
 # lecbio
 
-lecbio is a capacitively coupled biopotential front end for an ECG patch sensor chip on IHP SG13G2. It takes two electrode inputs, amplifies their difference by 52 dB and drives the chip's ADC input, a 4 pF sampling capacitor. A mode pin selects a 40 Hz band for rhythm and heart rate or a 150 Hz band for diagnostic capture. The high-pass corner is set by tunable back-to-back PMOS pseudo-resistors of more than 10 TOhm, which a control voltage sets through a replica bias. The front end runs from 1.08 to 1.32 V and from 0 to 70 C, and takes its reference current from the bench. Every block is transistors on the kit's devices.
+lecbio is a capacitively coupled biopotential front end for an ECG patch sensor chip on IHP SG13G2. It takes two electrode inputs, amplifies their difference by 52 dB, or by 46, 58 or 64 dB through a two-pin gain code, and drives the chip's ADC input, a 4 pF sampling capacitor. A mode pin selects a 40 Hz band for rhythm and heart rate or a 150 Hz band for diagnostic capture. The high-pass corner is set by tunable back-to-back PMOS pseudo-resistors of more than 10 TOhm, which a control voltage sets through a replica bias. The front end runs from 1.08 to 1.32 V and from 0 to 70 C, and takes its reference current from the bench. Every block is transistors on the kit's devices.
 
 ```
-                 C_f 200 fF + level-shifted PR              C_f2 4 pF + level-shifted PR2
+                 C_f 200 fF + level-shifted PR              C_f2 1+1+2+4 pF by GAIN1, GAIN0 + level-shifted PR2
                +-------------||---------------+            +-------------||-------------+
  INP --||------+--(-)                         |            |                            |
      C_in 20 pF     lecbio_ota_pre (MODE) ----+--- VPRE ---||---+--(-)                   |
@@ -12,7 +12,7 @@ lecbio is a capacitively coupled biopotential front end for an ECG patch sensor 
                 +--||-- VSS  (C_f)                 |                                     |
                 +--PR-- VREF                      VSS
  lecbio_bias: IREF mirrors, VREF replica, VCM, cascode and tail biases, MODE inverters
- lecbio_prbias: pseudo-resistor gate biases VG1 (about VREF) and VG2 (about VCM), set by VCTRL
+ lecbio_prbias: pseudo-resistor gate biases VG1 (about VREF) and VG2 (about VCM), set by VCTRL, VG2 also by the gain code
 ```
 
 INP drives the inverting input of the preamp, so OUT rises with INP less INN through the two inverting stages.
@@ -56,6 +56,7 @@ The same run prints two recorded figures that have no row. The supply rejection 
 | MODE | digital in | low selects the 40 Hz band, high the 150 Hz band, CMOS levels of VDD |
 | VCTRL | analog in | high-pass tuning, default VSS |
 | IREF | current in | 100 nA sunk from a bench source returned to VDD |
+| GAIN1, GAIN0 | digital in, static | second-stage gain code: 00, 01, 10 and 11 give 46, 52, 58 and 64 dB in all, CMOS levels of VDD; the specification's rows are judged at 01 |
 
 ## Control voltage
 
@@ -86,7 +87,7 @@ You run one bench at one corner with `signoff sim signoff/lecbio.toml BENCH --co
 
 After a sign-off run you print the electrical characteristics as a Markdown table with `tclsh scripts/datasheet_table.tcl build/signoff/lecbio/spec/values.csv`. It gives each row's minimum and maximum over every corner, condition and sample, and its typical value at the plain tt corner where the row has one. The netlist column repeats the sign-off's, which reads schematic for every row of the front end, whose runs simulate the preamp core extracted and the other blocks from their schematics.
 
-The front end has no clocked logic. MODE is a static pin decoded by a transistor inverter pair in lecbio_bias, so the logic checks of the sign-off (the reset test, the place-and-route flow and a logic fault) have nothing to judge.
+The front end has no clocked logic. MODE is a static pin decoded by a transistor inverter pair in lecbio_bias, and the gain code by static transistor gates in lecbio_stage2 and lecbio_prbias, so the logic checks of the sign-off (the reset test, the place-and-route flow and a logic fault) have nothing to judge.
 
 ## Files
 

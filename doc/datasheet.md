@@ -1,6 +1,6 @@
 # lecbio datasheet
 
-lecbio is a capacitively coupled ECG front end for a patch sensor chip on IHP SG13G2. It takes two electrode inputs, amplifies their difference by 52 dB with a high-pass corner near 0.1 Hz, and drives the chip's ADC input, a 4 pF sampling capacitor, around half the supply. A mode pin selects a 40 Hz band for rhythm and heart rate or a 150 Hz band for diagnostic capture. It draws about 1 uW at 1.2 V, works from 1.08 to 1.32 V and from 0 to 70 C, and takes a 100 nA reference current from the chip. The preamp core is drawn and every figure of the front end below is simulated with it extracted.
+lecbio is a capacitively coupled ECG front end for a patch sensor chip on IHP SG13G2. It takes two electrode inputs, amplifies their difference by 52 dB, or by 46, 58 or 64 dB through a static two-pin gain code, with a high-pass corner near 0.1 Hz, and drives the chip's ADC input, a 4 pF sampling capacitor, around half the supply. A mode pin selects a 40 Hz band for rhythm and heart rate or a 150 Hz band for diagnostic capture. It draws about 1 uW at 1.2 V, works from 1.08 to 1.32 V and from 0 to 70 C, and takes a 100 nA reference current from the chip. The preamp core is drawn and every figure of the front end below is simulated with it extracted.
 
 ## Block diagram
 
@@ -8,16 +8,17 @@ lecbio is a capacitively coupled ECG front end for a patch sensor chip on IHP SG
  INP --||--+--------------------+                        +---||--+
      C_in  |   NM     C_f, FB   |                        |  C_f2 |
            +--(-)  lecbio_ota_pre --+-- VPRE --||---+--(-)  lecbio_ota_miller --+-- OUT
+           |                     |          16 pF  |  C_f2 of 1, 1, 2, 4 pF by GAIN1, GAIN0
            +--(+)     (MODE)     |  |        C_in2  |  VCM-(+)                  |
  INN --||--+   NP                |  C_Lx            +---PR2---------------------+
      C_in  |                     |
            +--PR-- VREF          +--PR, level-shifted, from FB to NM
 
  lecbio_bias: IREF mirrors, VREF, VCM, tail and cascode gates, MODE inverters
- lecbio_prbias: pseudo-resistor gates VG1 (about VREF) and VG2 (about VCM), set by VCTRL
+ lecbio_prbias: pseudo-resistor gates VG1 (about VREF) and VG2 (about VCM), set by VCTRL, VG2 also by the gain code
 ```
 
-The preamp (lecbio_preamp_core) is a capacitive-feedback amplifier with 20 pF on each input and 200 fF of feedback, about 40 dB. Its pseudo-resistors of more than 10 TOhm set the DC level of both input nodes. The second stage (lecbio_stage2) gains 12 dB with 16 pF into 4 pF. Both stages invert, so OUT rises with INP less INN.
+The preamp (lecbio_preamp_core) is a capacitive-feedback amplifier with 20 pF on each input and 200 fF of feedback, about 40 dB. Its pseudo-resistors of more than 10 TOhm set the DC level of both input nodes. The second stage (lecbio_stage2) gains 6, 12, 18 or 24 dB with 16 pF into 8, 4, 2 or 1 pF of switched feedback units. Both stages invert, so OUT rises with INP less INN.
 
 ## Pins
 
@@ -31,8 +32,9 @@ The preamp (lecbio_preamp_core) is a capacitive-feedback amplifier with 20 pF on
 | MODE | digital input, static | low selects the 40 Hz band, high the 150 Hz band, CMOS levels of VDD |
 | VCTRL | analog input | high-pass tuning, VSS by default |
 | IREF | current input | 100 nA sunk by the IP, from a source returned to VDD |
+| GAIN1, GAIN0 | digital inputs, static | second-stage gain code, CMOS levels of VDD (see Gain code) |
 
-MODE is decoded by a transistor inverter pair in lecbio_bias and acts only through device gates, so the IP has no clocked logic. The logic items of the sign-off (a reset test in Icarus, the place-and-route flow and a logic fault) therefore have nothing to judge and are not run.
+MODE is decoded by a transistor inverter pair in lecbio_bias, and the gain code by static transistor gates in lecbio_stage2 and lecbio_prbias. Both act only through device gates, so the IP has no clocked logic. The logic items of the sign-off (a reset test in Icarus, the place-and-route flow and a logic fault) therefore have nothing to judge and are not run.
 
 ## Operating conditions
 
@@ -52,9 +54,28 @@ The corners of the sign-off are tt (1.2 V, 27 C), slow_cold (ss devices, 1.08 V,
 
 You tie MODE to VSS for the 40 Hz band or to VDD for the 150 Hz band. Only the upper corner moves with MODE, because the mode pin switches four of the five equal units of each preamp output leg through their gates, so the preamp's transconductance changes by five times and its capacitors stay.
 
-You tie VCTRL to VSS for the default high-pass corner. VCTRL steers a 1 nA tail onto a 50 pA floor in lecbio_prbias, and the pseudo-resistors' current follows the share of a differential pair. The model's fit gives that law as I_S(VCTRL) = I_S0 (1 + K / (1 + exp(-(VCTRL - V_mid) / V_w))), with K = 18.5, V_mid = 0.599 V and V_w = 40 mV at tt, 19.0, 0.537 V and 36 mV at slow_cold, and 5.1, 0.659 V and 47 mV at fast_hot (`make model` at commit 0d7fd27, extracted core). The law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. From VSS to VDD the high-pass corner rises by 20.3 times at tt, 21.2 times at slow_cold and 9.46 times at fast_hot (`make curves` at commit 0720bd9, low mode, extracted core).
+You tie VCTRL to VSS for the default high-pass corner. VCTRL steers a 2 nA tail onto a 50 pA floor in lecbio_prbias, and the pseudo-resistors' current follows the share of a differential pair. The model's fit gives that law as I_S(VCTRL) = I_S0 (1 + K / (1 + exp(-(VCTRL - V_mid) / V_w))), with K = 39.7, V_mid = 0.600 V and V_w = 40 mV at tt, 39.3, 0.538 V and 36 mV at slow_cold, and 20.6, 0.660 V and 47 mV at fast_hot for the preamp's feedback pair (`make model` at commit 0ed61e4, extracted core). The law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. From VSS to VDD the high-pass corner rises by 38.3 times at tt, 38.2 times at slow_cold and 16.9 times at fast_hot (`make curves` at commit 0ed61e4, low mode, gain code 01, extracted core).
 
 ![High-pass corner against VCTRL](plots/fhp_vs_vctrl.png)
+
+## Gain code
+
+You set the second stage's gain with GAIN1 and GAIN0, tied to VSS or VDD. The code is static, so you set it while the IP is powered down or at rest, or you allow for the step and settling below.
+
+| GAIN1 GAIN0 | Stage-2 gain | Front end gain | C_f2 in use |
+|---|---|---|---|
+| 00 | 6 dB | 46 dB | 8 pF |
+| 01 | 12 dB | 52 dB | 4 pF |
+| 10 | 18 dB | 58 dB | 2 pF |
+| 11 | 24 dB | 64 dB | 1 pF |
+
+C_in2 stays 16 pF at every code, so the preamp's load and its upper corner hardly move. The second stage's pseudo-resistor scales with the C_f2 in use, so its high-pass corner stays near that of code 01 at tt and slow_cold. At fast_hot junction leakage holds the pair's conductance, and the high-pass corner of the front end rises with the code. The table of GAIN_TABLE gives each code's figures.
+
+GAIN_TABLE_BODY
+
+A unit that leaves the feedback at a code change takes its share of the signal with it, C_unit (V_OUT - VCM) / C_f2, so the step is smallest when you change the code with OUT near VCM. After the change the two gate-current drops of the second stage rebuild with the new pseudo-resistance, and OUT wanders for seconds, by up to CODE_DRIFT at fast_hot from 01 to 11 (code_change bench, same run). OUT's input range is the same swing into 4 pF at every code, so it falls with the gain.
+
+![Gain at each gain code](plots/gain_codes.png)
 
 ## Electrical characteristics
 
@@ -87,21 +108,21 @@ The minimum and maximum are taken over the three corners and, where the row has 
 
 After power-up and after every electrode step, the two input nodes settle through the pseudo-resistors alone. The IP has no fast-settling path, so it does not meet a power-up settling time, and signoff/pending lists that part as not built.
 
-The model's step record gives the recovery from a 300 mV step on INN in high mode, as the time until OUT is back within 1 mV of its level before the step (`make model` at commit 0d7fd27, model fitted on the extracted core):
+The model's step record gives the recovery from a 300 mV step on INN in high mode, as the time until OUT is back within 1 mV of its level before the step (`make model` at commit 0ed61e4, model fitted on the extracted core, gain code 01):
 
 | Corner | Step of +300 mV | Step of -300 mV |
 |---|---|---|
-| tt | 207 s | 2995 s |
-| slow_cold | 319 s | 3417 s |
-| fast_hot | 63 s | 776 s |
+| tt | 202 s | 2990 s |
+| slow_cold | 306 s | 3404 s |
+| fast_hot | 65 s | 776 s |
 
-A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the recovery takes 13 to 57 minutes. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 137 s at tt, 144 s at slow_cold and 27 s at fast_hot. A transistor transient of the negative step does not run past the edge in ngspice, so its figure comes from the model alone.
+A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the recovery takes 13 to 57 minutes. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 137 s at tt, 145 s at slow_cold and 27 s at fast_hot. A transistor transient of the negative step does not run past the edge in ngspice, so its figure comes from the model alone.
 
 ## The model
 
-model/lecbio_frontend.sv is a real-number SystemVerilog model of the whole IP, with the ports INP, INN, MODE, VCTRL and OUT as reals and a logic MODE. You instantiate it with the parameters of a corner from model/params/ (the macro LECBIO_PARAMS) and a fixed step DT (20 us for frequency response, 50 us for ECG records, 5 ms for records of hours). It starts from its DC state for the inputs at time zero. It holds the pseudo-resistors' large-signal law, both upper poles with the finite loop gain and the core's output capacitance, and the limits of the preamp output and of OUT. It leaves out noise, mismatch, common-mode and supply rejection, the preamp's slew limit and the feedthrough of C_f and C_in2. doc/runs/model.md describes the fit and its agreement with the transistors.
+model/lecbio_frontend.sv is a real-number SystemVerilog model of the whole IP, with INP, INN, VCTRL and OUT as reals and MODE, GAIN1 and GAIN0 as logic pins. You instantiate it with the parameters of a corner from model/params/ (the macro LECBIO_PARAMS) and a fixed step DT (20 us for frequency response, 50 us for ECG records, 5 ms for records of hours). It starts from its DC state for the inputs at time zero. It holds the pseudo-resistors' large-signal law with their conductance at rest, every pair tuned by VCTRL, both upper poles with the finite loop gain and the core's output capacitance, the second stage fitted at each gain code, and the limits of the preamp output and of OUT. A change of gain code takes effect at the next step, without the charge that the switched units carry over. It leaves out noise, mismatch, common-mode and supply rejection, the preamp's slew limit and the feedthrough of C_f and C_in2. doc/runs/model.md describes the fit and its agreement with the transistors.
 
-The ECG record below runs the model on the synthetic ECG of tests/cases/ at 60 and 120 beats per minute, with 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode. The R-wave gain is 51.2 to 51.9 dB at tt (`make model` at commit 0d7fd27, model).
+The ECG record below runs the model on the synthetic ECG of tests/cases/ at 60 and 120 beats per minute, with 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode. The R-wave gain is 51.2 to 51.9 dB at tt (`make model` at commit 0ed61e4, model).
 
 ![ECG on the model](plots/ecg_model.png)
 
