@@ -175,6 +175,7 @@ crossings: build
 
 # preamp and output offsets over 30 mismatch samples, OUT's at codes 01 and 11, outside CI
 MISMATCH_SAMPLES := 30
+MISMATCH_JOBS ?= 2
 
 mismatch: build
 	@mkdir -p build/mismatch doc/runs/results
@@ -182,8 +183,8 @@ mismatch: build
 	echo "Written by make mismatch from benches/blocks/frontend.toml; the preamp core extracted, the other blocks schematic." > $$out.tmp; \
 	for corner in $(CORNERS); do \
 	    echo "== offset at $$corner, $(MISMATCH_SAMPLES) samples"; \
-	    echo "\$$ signoff sim benches/blocks/frontend.toml offset --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/$$corner" >> $$out.tmp; \
-	    if ! $(SIGNOFF) sim benches/blocks/frontend.toml offset --corner $$corner --samples $(MISMATCH_SAMPLES) -j 2 --out build/mismatch/$$corner >> $$out.tmp 2>&1; then \
+	    echo "\$$ signoff sim benches/blocks/frontend.toml offset --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$$corner" >> $$out.tmp; \
+	    if ! $(SIGNOFF) sim benches/blocks/frontend.toml offset --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out build/mismatch/$$corner >> $$out.tmp 2>&1; then \
 	        echo "run failed at $$corner"; echo "run failed at $$corner" >> $$out.tmp; status=1; \
 	    fi; \
 	    echo "every sample of $$corner (sample, preamp_offset_mv, out_offset_mv at code 01, out_offset_11_mv at code 11):" >> $$out.tmp; \

@@ -15,7 +15,6 @@ set supply = "$&vsup"
 
 * low mode
 alter @vmode[dc] = 0
-.include benches/settle.ctl
 alias measured_analysis ac dec 20 10u 10k
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
@@ -27,7 +26,6 @@ meas ac fh_low_hz when gain=$low_edge fall=last
 
 * high mode
 alter @vmode[dc] = $supply
-.include benches/settle.ctl
 alias measured_analysis ac dec 20 10u 10k
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
@@ -53,7 +51,6 @@ alter @vp[acmag] = 0.5
 alter @vn[acmag] = 0.5
 alter @vmode[dc] = 0
 option gmin = 1e-19
-.include benches/settle.ctl
 alias measured_analysis ac dec 20 10u 1
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))

@@ -12,7 +12,6 @@ set noaskquit
 * operating point at rest
 set core = xdut.xcore
 set stage2 = xdut.xstage2
-.include benches/settle.ctl
 
 * differential gain
 alias measured_analysis ac lin 1 50 50

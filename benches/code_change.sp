@@ -21,11 +21,16 @@ set supply = "$&vsup"
 * The code changes 0.7 ms after a rising zero crossing of the input, where OUT crosses its level
 * in high mode. A unit that leaves OUT takes its share of the signal at that instant with it,
 * C_unit (V_OUT - VCM) / C_f2, and that share is the signal's, not the step's.
+* OUT's level starts to drift at the change, with the gate-current drops of stage 2, so one
+* period's mean after the change holds part of the drift as well as the step. The mean of the
+* next period gives the drift's slope, and the jump is the level back at the change instant
+* on that slope, less the level before.
 let switch = 0.5007
 let before = switch - 0.1
 let later = switch + 2
 let later_end = later + 0.1
 let after_end = switch + 0.1
+let next_end = switch + 0.2
 let finish = later_end + 1m
 
 * falling and rising edges of a code pin
@@ -47,8 +52,9 @@ alias measured_analysis tran 0.1m $&finish 0 0.2m
 .include benches/rest.ctl
 meas tran level_before avg v(out) from=$&before to=$&switch
 meas tran level_after avg v(out) from=$&switch to=$&after_end
+meas tran level_next avg v(out) from=$&after_end to=$&next_end
 meas tran level_later avg v(out) from=$&later to=$&later_end
-let jump = (level_after - level_before)*1e3
+let jump = (level_after - (level_next - level_after)/2 - level_before)*1e3
 let drift = (level_later - level_before)*1e3
 echo "jump_00_mv = $&jump"
 echo "level_00_mv = $&drift"
@@ -62,8 +68,9 @@ alias measured_analysis tran 0.1m $&finish 0 0.2m
 .include benches/rest.ctl
 meas tran level_before avg v(out) from=$&before to=$&switch
 meas tran level_after avg v(out) from=$&switch to=$&after_end
+meas tran level_next avg v(out) from=$&after_end to=$&next_end
 meas tran level_later avg v(out) from=$&later to=$&later_end
-let jump = (level_after - level_before)*1e3
+let jump = (level_after - (level_next - level_after)/2 - level_before)*1e3
 let drift = (level_later - level_before)*1e3
 echo "jump_11_mv = $&jump"
 echo "level_11_mv = $&drift"

@@ -5,10 +5,9 @@
 .include spice/lecbio_stage2.sp
 .include spice/lecbio_frontend.sp
 
-* supply and bench reference current, with the 1 pF of its pad and bench wiring
+* supply and bench reference current
 VDD vdd 0 {vdd}
 IREF vdd iref 100n
-Ciref iref 0 1p
 
 * pins held by the bench, high mode, VCTRL at its default of VSS and gain code 01
 * The gain pins take a waveform too, so that a transient can change the code through 1 kOhm.

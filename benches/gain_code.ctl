@@ -1,7 +1,7 @@
 * Response at one gain code
 * The deck sets code to the code's two digits and supply to VDD, and has already set
 * the code's pins. Figures print with the code in their names. Each analysis at rest retakes
-* its own operating point, so only the deck's first code needs the settle step.
+* its own operating point, so the code needs no settle step of its own.
 
 * low mode, gain and both corners
 alter @vmode[dc] = 0

@@ -17,7 +17,6 @@ set supply = "$&vsup"
 set code = "00"
 alter @vgain1[dc] = 0
 alter @vgain0[dc] = 0
-.include benches/settle.ctl
 .include benches/gain_code.ctl
 
 * code 10, 58 dB

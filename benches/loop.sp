@@ -41,7 +41,6 @@ set stage2 = xstage2
 let vsup = @vdd[dc]
 
 * preamp loop, low mode
-.include benches/settle.ctl
 alter @vpre[acmag] = 1
 alias measured_analysis ac dec 20 1 1meg
 .include benches/rest.ctl
@@ -64,7 +63,6 @@ alter @ipre[acmag] = 0
 
 * preamp loop, high mode
 alter @vmode[dc] = $&vsup
-.include benches/settle.ctl
 alter @vpre[acmag] = 1
 alias measured_analysis ac dec 20 1 1meg
 .include benches/rest.ctl

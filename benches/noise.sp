@@ -12,7 +12,6 @@ set core = xdut.xcore
 set stage2 = xdut.xstage2
 
 * high mode, 1 to 150 Hz
-.include benches/settle.ctl
 * The integrated noise is read from the current plot, because its plot name moves
 * when an earlier operating point fell back to a transient.
 alias measured_analysis noise v(out) vp dec 50 1 150

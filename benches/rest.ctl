@@ -7,6 +7,11 @@
 * until that node is at rest. The factor that settled the deck's operating point comes first,
 * because a transient that starts from a transient fallback can stop on too small a timestep.
 * A run that never comes to rest stops with an error.
+* A deck that skips the settle step starts from the usual factor of 3.
+if $?settled_factor
+else
+  set settled_factor = 3
+end
 set rested = 0
 foreach factor $settled_factor 3 10 2 5 7 1.5 4 20
   if $rested eq 0

@@ -16,7 +16,6 @@ set supply = "$&vsup"
 * The sweep reaches 1 kHz so that the peak it takes is the passband's even with the corner
 * near 3 Hz at the high end of VCTRL.
 alter @vctrl[dc] = 0
-.include benches/settle.ctl
 alias measured_analysis ac dec 20 10u 1k
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))
@@ -27,7 +26,6 @@ set corner_a = "$&fhp_a_hz"
 
 * VCTRL at VDD, the high end
 alter @vctrl[dc] = $supply
-.include benches/settle.ctl
 alias measured_analysis ac dec 20 10u 1k
 .include benches/rest.ctl
 let gain = db(v(out)/(v(ep)-v(en)))

@@ -89,23 +89,23 @@ XND END NAND2 VSS VSS sg13_lv_nmos w=0.15u l=1u
 * second-stage replica loop
 * The replica grows with the gain code in groups of 4, 4, 8 and 16 fingers of 0.3 um, 4 at code 00 up
 * to 32 at code 11, so a pair runs 0.44, 0.89, 1.8 or 3.6 TOhm and PR2 times the C_f2 in use stays put.
-* A group out of use has its gate pulled up from VDD through an NMOS, to about 0.1 V above VCM,
-* since at 70 C a group with its gate on VCM leaks more than the pA reference. Its drain stays on D2,
-* so the dummy matches the junctions of all 32 fingers at every code, and no switch touches the pA node.
+* A group out of use takes its gate from VDD, since at 70 C a group with its gate on VCM leaks more
+* than the pA reference. Its drain stays on D2, so the dummy matches the junctions of all 32 fingers
+* at every code, and no switch touches the pA node.
 XMR2A D2 VG2 VCM VCM sg13_hv_pmos w=1.2u l=4u ng=4
 XMR2B D2 GB VCM VCM sg13_hv_pmos w=1.2u l=4u ng=4
 XMR2C D2 GC VCM VCM sg13_hv_pmos w=2.4u l=4u ng=8
 XMR2D D2 GD VCM VCM sg13_hv_pmos w=4.8u l=4u ng=16
 
 * group gate switches, thick oxide so that VG2 takes no tunnelling current
-* Each pair is driven by complementary lines. A PMOS pull-up on the same line as the switch to VG2
-* conducts between them while the line crosses mid-rail, and the transient stops on that edge.
+* The pull-up is 10 um long, so that the current it passes with the switch while an enable line
+* crosses mid-rail stays near 10 nA for the few ns of the crossing and barely moves VG2.
 XMSB GB ENB VG2 VSS sg13_hv_nmos w=0.3u l=0.45u
-XMOB VDD NOR2 GB VSS sg13_hv_nmos w=0.3u l=0.45u
+XMOB GB ENB VDD VDD sg13_hv_pmos w=0.3u l=10u
 XMSC GC ENC VG2 VSS sg13_hv_nmos w=0.3u l=0.45u
-XMOC VDD G1N GC VSS sg13_hv_nmos w=0.3u l=0.45u
+XMOC GC ENC VDD VDD sg13_hv_pmos w=0.3u l=10u
 XMSD GD END VG2 VSS sg13_hv_nmos w=0.3u l=0.45u
-XMOD VDD NAND2 GD VSS sg13_hv_nmos w=0.3u l=0.45u
+XMOD GD END VDD VDD sg13_hv_pmos w=0.3u l=10u
 
 * second-stage sense and mirror
 XMND2 D2 D2 VSS VSS sg13_hv_nmos w=4u l=2u         $ as XMND1

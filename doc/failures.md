@@ -90,16 +90,23 @@ Attempts, each on a copy of lecbio_ota_miller in the tree before the cascode bia
 4. An LV PMOS pair of 2 um by 2 um over an NMOS mirror: its gate current pulled the balancing node 0.44 V down at fast_hot, and tt and slow_cold had no operating point.
 5. PMOS mirror and output devices of 0.5 um by 10 um, which lower the pair's drains by about 0.1 V, with the 0.5 um by 2 um pair: 27.1 mV at fast_hot, 9.2 mV at tt and 15.0 mV at slow_cold, but 3 of the 30 slow_cold samples found no operating point with any gmin stepping factor (the input nodes fell to about 6 mV). With the 0.5 um by 1 um pair it gave 49.7 mV at fast_hot.
 
-OUT's offset stays listed in signoff/pending. What is left is a gate current far below the pair's linear current at every corner, for example cascodes that hold the input pair's drains near its gates, a feedback pair that conducts alike both ways, or a trim.
+Attempt 5 lost its operating points at reltol 1e-4, where gmin stepping also failed in samples of the design as built (see Operating points lost to gmin stepping); it has not been run again at reltol 1e-3. OUT's offset stays listed in signoff/pending. What is left is a gate current far below the pair's linear current at every corner, for example cascodes that hold the input pair's drains near its gates, a feedback pair that conducts alike both ways, or a trim.
 
 ## Units out of use brought supply ripple onto INV
 With the gain code built, the C_f2 units out of use rest on VCM, which carries half of the supply ripple. At code 01 the 4 pF unit out of use coupled it onto INV at the full stage-2 gain, and the supply rejection at 50 Hz fell from 82 to 95 dB to 58 dB at tt (psrr_db of `signoff sim signoff/lecbio.toml ac --corner tt`). By the same ratio code 11 gives about 53 dB. A filtered copy of VCM for the units out of use, a hundred or two hundred pair units on VG2 into 2 to 4 pF, cured the ripple but left the operating point at code 11 unsolvable at tt and 0 C in every gmin stepping factor, with thin- and thick-oxide switches, with a nodeset, with rshunt and with the pair's gate on VSS. With VCMQ tied to VCM the same netlist settled. The units out of use therefore rest on VCM itself, and NINP now takes 0.78 of its 4.78 pF from VCM, the share of INV's capacitance that the units out of use take at code 01, so the ripple cancels at OUT there. The ac bench then reads 73.9 to 76.7 dB at tt, and the gain_codes bench prints the supply rejection of the other codes (psrr_00_db, psrr_10_db, psrr_11_db), about 55 to 70 dB.
 
 ## Code change stopped the transient
-A transient that changes the gain code under a signal (benches/code_change.sp) stopped on too small a timestep at the edge at tt whenever the second-stage replica in lecbio_prbias was switched at its drains, and also with the groups switched at their gates from a CMOS pull-up to VDD. Edges of 100 us to 20 ms in up to twenty pieces, trapezoidal integration, itl4 of 100 and 500, chgtol, rshunt, KLU, a larger gmin, a pad capacitance and a source resistance on IREF, and larger wire loads on the replica's pA nodes changed nothing. The groups now keep their drains on D2 and take their gates either from VG2 or from an NMOS pull-up driven by the complementary line, which never conducts together with the switch to VG2. The pin edge is 1 us, so that both decoders switch in one step of the transient. A group with its gate on VCM, as first drawn, leaked more than the pA reference at fast_hot and turned VG2 off at codes 00 to 10, which the model fit found.
+A transient that changes the gain code under a signal (benches/code_change.sp) stopped on too small a timestep at the edge at tt whenever the second-stage replica in lecbio_prbias was switched at its drains, and also with the groups switched at their gates from a CMOS pull-up to VDD. Edges of 100 us to 20 ms in up to twenty pieces, trapezoidal integration, itl4 of 100 and 500, chgtol, rshunt, KLU, a larger gmin, a pad capacitance and a source resistance on IREF, and larger wire loads on the replica's pA nodes changed nothing. The groups now keep their drains on D2 and take their gates either from VG2 through a thick-oxide NMOS switch or from VDD through a thick-oxide PMOS on the same enable line. An NMOS pull-up on the complementary line, the first fix, held a group out of use only about 0.1 V above VCM; the PMOS pull-up is 10 um long, so that the current that it passes with the switch while the line crosses mid-rail stays near 10 nA for a few ns and barely moves VG2, and the transient then runs (code_change bench at tt: 0.35 and -1.51 mV). The pin edge is 1 us, so that both decoders switch in one step of the transient. A group with its gate on VCM, as first drawn, leaked more than the pA reference at fast_hot and turned VG2 off at codes 00 to 10, which the model fit found.
 
 ## Tuning ratio short of 10 at fast_hot
 The stretch row fhp_tuning read 9.78 at fast_hot (`signoff run signoff/lecbio.toml` at commit 11e3114), because junction leakage holds the hot pseudo-resistance at the default low while the tail of lecbio_prbias adds only 20 times the floor current at VCTRL = VDD. The one recorded attempt doubled the tail to 2 nA. With the code-switched replica of stage 2 already in place, `signoff sim signoff/lecbio.toml tune --corner tt,slow_cold,fast_hot` gave 12.7, 21.7 and 21.0 before the change and 23.0, 40.3 and 40.5 after it at fast_hot, slow_cold and tt, and the default corner fhp_a_hz moved by less than 0.2 %. The change was taken.
 
 ## Upper corner lower at the high gain codes
 At code 11 the high-mode upper corner lies 6 to 8 % below code 00 (gain_codes bench, tt, 0 and 70 C), where the front end architecture expected 2 % from the stage-2 closed-loop bandwidth of 1.65 kHz at tt. With 1 pF of feedback the virtual ground at INV is weaker, so the stage-2 input loads the preamp differently and the preamp's own corner falls by about 4.6 % (209.8 against 219.9 Hz at tt on a debug run of the whole front end), while the stage-2 pole costs the rest. The windows of the specification still hold at every code, and the lowest high-mode corner, at slow_cold and 70 C at code 11, is 160 Hz.
+
+## Operating points lost to gmin stepping
+The cmrr bench found no operating point at rest in 4 of 30 mismatch samples at slow_cold (samples 4, 9, 23 and 25, `signoff sim signoff/lecbio.toml cmrr --corner slow_cold`), and the same samples failed at code 11 in `make mismatch`. Every gmin stepping factor from 1.5 to 1000, spice3 gmin and source stepping, nodesets on 37 nodes at their rest levels and a gmin of 1e-12 all ended in ngspice's transient fallback with NINP near 77 mV. Holding NINP at VCM with a source let the point settle with 3 fA through the source, and a DC sweep of that source showed a single rest level, so the circuit has one operating point there and the stepping path has a fold: the stage-2 loop loses its solution when NINP passes 0.30 to 0.34 V on the way up. The first Newton iteration from zero never converges in these decks, because the kit's compact models limit no voltage step and it ends in NaN, so every point comes from gmin stepping. The sign-off took operating points at reltol 1e-4. At reltol 1e-3 the four samples settle in the first attempt, with 1800 to 2300 iterations, and the samples that settled before give the same CMRR within 0.003 dB. The sign-off configuration now takes reltol 1e-3 and noopiter, the transient benches keep 1e-4 for their own runs, and one cmrr corner costs about 5 CPU minutes against 41 before.
+
+## Code-change jump read with the drift
+At fast_hot the code_change bench read OUT's jump from 01 to 11 as 32.05 mV, past the project's 30 mV row (`signoff sim signoff/lecbio.toml code_change --corner fast_hot`). The bench took the jump as the mean of one signal period after the change less that before it, and OUT drifts from the change on, by 254 mV in 2 s there, as the gate-current drops of stage 2 rebuild with the new pseudo-resistance: the period after the change held about 24 mV of that drift. The bench now takes the drift's slope from the next period and reads the jump back at the change instant, 19.9 mV at fast_hot; the drift stays printed as level_11_mv. The drift itself belongs to OUT's offset, which signoff/pending lists.
+
