@@ -62,7 +62,7 @@ The same run prints two recorded figures that have no row. The supply rejection 
 
 You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.064 and 0.157 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, extracted core). Raising VCTRL through VCM to VDD steers a 1 nA tail onto a 50 pA floor in the gate bias. The preamp pseudo-resistance then falls by 12 to 22 times (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs` at commit dc31521, schematic), and the high-pass corner of the front end rises by 9.78 to 21.8 times (fhp_ratio of the tune bench in the sign-off run, extracted core). The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
 
-After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. After a 300 mV electrode step the model's OUT is back within 1 mV in 63 to 319 s for a positive step and in 776 to 3417 s for a negative one (`make model` at commit 0d7fd27, model fitted on the extracted core). A fast-settling path is not built yet, and signoff/pending lists it.
+After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. After a 300 mV electrode step the model's OUT is back within 1 mV in 66 to 305 s for a positive step and in 777 to 3403 s for a negative one (`make model` at commit c551eea, model fitted on the extracted core, gain code 01). A fast-settling path is not built yet, and signoff/pending lists it.
 
 ## Using it
 

@@ -54,7 +54,7 @@ The corners of the sign-off are tt (1.2 V, 27 C), slow_cold (ss devices, 1.08 V,
 
 You tie MODE to VSS for the 40 Hz band or to VDD for the 150 Hz band. Only the upper corner moves with MODE, because the mode pin switches four of the five equal units of each preamp output leg through their gates, so the preamp's transconductance changes by five times and its capacitors stay.
 
-You tie VCTRL to VSS for the default high-pass corner. VCTRL steers a 2 nA tail onto a 50 pA floor in lecbio_prbias, and the pseudo-resistors' current follows the share of a differential pair. The model's fit gives that law as I_S(VCTRL) = I_S0 (1 + K / (1 + exp(-(VCTRL - V_mid) / V_w))), with K = 39.7, V_mid = 0.600 V and V_w = 40 mV at tt, 39.3, 0.538 V and 36 mV at slow_cold, and 20.6, 0.660 V and 47 mV at fast_hot for the preamp's feedback pair (`make model` at commit 0ed61e4, extracted core). The law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. From VSS to VDD the high-pass corner rises by 38.3 times at tt, 38.2 times at slow_cold and 16.9 times at fast_hot (`make curves` at commit 0ed61e4, low mode, gain code 01, extracted core).
+You tie VCTRL to VSS for the default high-pass corner. VCTRL steers a 2 nA tail onto a 50 pA floor in lecbio_prbias, and the pseudo-resistors' current follows the share of a differential pair. The model's fit gives that law as I_S(VCTRL) = I_S0 (1 + K / (1 + exp(-(VCTRL - V_mid) / V_w))), with K = 39.8, V_mid = 0.600 V and V_w = 40 mV at tt, 39.2, 0.538 V and 36 mV at slow_cold, and 20.6, 0.660 V and 47 mV at fast_hot for the preamp's feedback pair (`make model` at commit c551eea, extracted core). The law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. From VSS to VDD the high-pass corner rises by 38.3 times at tt, 38.2 times at slow_cold and 16.9 times at fast_hot (`make curves` at commit 0ed61e4, low mode, gain code 01, extracted core).
 
 ![High-pass corner against VCTRL](plots/fhp_vs_vctrl.png)
 
@@ -108,21 +108,21 @@ The minimum and maximum are taken over the three corners and, where the row has 
 
 After power-up and after every electrode step, the two input nodes settle through the pseudo-resistors alone. The IP has no fast-settling path, so it does not meet a power-up settling time, and signoff/pending lists that part as not built.
 
-The model's step record gives the recovery from a 300 mV step on INN in high mode, as the time until OUT is back within 1 mV of its level before the step (`make model` at commit 0ed61e4, model fitted on the extracted core, gain code 01):
+The model's step record gives the recovery from a 300 mV step on INN in high mode, as the time until OUT is back within 1 mV of its level before the step (`make model` at commit c551eea, model fitted on the extracted core, gain code 01):
 
 | Corner | Step of +300 mV | Step of -300 mV |
 |---|---|---|
-| tt | 202 s | 2990 s |
-| slow_cold | 306 s | 3404 s |
-| fast_hot | 65 s | 776 s |
+| tt | 202 s | 3004 s |
+| slow_cold | 305 s | 3403 s |
+| fast_hot | 66 s | 777 s |
 
-A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the recovery takes 13 to 57 minutes. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 137 s at tt, 145 s at slow_cold and 27 s at fast_hot. A transistor transient of the negative step does not run past the edge in ngspice, so its figure comes from the model alone.
+A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the recovery takes 13 to 57 minutes. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 137 s at tt, 144 s at slow_cold and 28 s at fast_hot. A transistor transient of the negative step does not run past the edge in ngspice, so its figure comes from the model alone.
 
 ## The model
 
 model/lecbio_frontend.sv is a real-number SystemVerilog model of the whole IP, with INP, INN, VCTRL and OUT as reals and MODE, GAIN1 and GAIN0 as logic pins. You instantiate it with the parameters of a corner from model/params/ (the macro LECBIO_PARAMS) and a fixed step DT (20 us for frequency response, 50 us for ECG records, 5 ms for records of hours). It starts from its DC state for the inputs at time zero. It holds the pseudo-resistors' large-signal law with their conductance at rest, every pair tuned by VCTRL, both upper poles with the finite loop gain and the core's output capacitance, the second stage fitted at each gain code, and the limits of the preamp output and of OUT. A change of gain code takes effect at the next step, without the charge that the switched units carry over. It leaves out noise, mismatch, common-mode and supply rejection, the preamp's slew limit and the feedthrough of C_f and C_in2. doc/runs/model.md describes the fit and its agreement with the transistors.
 
-The ECG record below runs the model on the synthetic ECG of tests/cases/ at 60 and 120 beats per minute, with 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode. The R-wave gain is 51.2 to 51.9 dB at tt (`make model` at commit 0ed61e4, model).
+The ECG record below runs the model on the synthetic ECG of tests/cases/ at 60 and 120 beats per minute, with 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode. The R-wave gain is 51.2 to 51.9 dB at tt (`make model` at commit c551eea, model).
 
 ![ECG on the model](plots/ecg_model.png)
 
