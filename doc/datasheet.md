@@ -54,7 +54,7 @@ The corners of the sign-off are tt (1.2 V, 27 C), slow_cold (ss devices, 1.08 V,
 
 You tie MODE to VSS for the 40 Hz band or to VDD for the 150 Hz band. Only the upper corner moves with MODE, because the mode pin switches four of the five equal units of each preamp output leg through their gates, so the preamp's transconductance changes by five times and its capacitors stay.
 
-You tie VCTRL to VSS for the default high-pass corner. VCTRL steers a 2 nA tail onto a 50 pA floor in lecbio_prbias, and the pseudo-resistors' current follows the share of a differential pair. The model's fit gives that law as I_S(VCTRL) = I_S0 (1 + K / (1 + exp(-(VCTRL - V_mid) / V_w))), with K = 39.8, V_mid = 0.600 V and V_w = 40 mV at tt, 39.2, 0.538 V and 36 mV at slow_cold, and 20.6, 0.660 V and 47 mV at fast_hot for the preamp's feedback pair (`make model` at commit c551eea, extracted core). The law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. From VSS to VDD the high-pass corner rises by 38.3 times at tt, 38.2 times at slow_cold and 16.9 times at fast_hot (`make curves` at commit 0ed61e4, low mode, gain code 01, extracted core).
+You tie VCTRL to VSS for the default high-pass corner. VCTRL steers a 2 nA tail onto a 50 pA floor in lecbio_prbias, and the pseudo-resistors' current follows the share of a differential pair. The model's fit gives that law as I_S(VCTRL) = I_S0 (1 + K / (1 + exp(-(VCTRL - V_mid) / V_w))), with K = 39.8, V_mid = 0.600 V and V_w = 40 mV at tt, 39.2, 0.538 V and 36 mV at slow_cold, and 20.6, 0.660 V and 47 mV at fast_hot for the preamp's feedback pair (`make model` at commit c551eea, extracted core). The law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM. From VSS to VDD the high-pass corner rises by 38.3 times at tt, 38.1 times at slow_cold and 17.1 times at fast_hot (`make curves` at commit 4e6116a, low mode, gain code 01, extracted core).
 
 ![High-pass corner against VCTRL](plots/fhp_vs_vctrl.png)
 

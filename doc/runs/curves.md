@@ -12,40 +12,49 @@ Each deck writes its data with wrdata into its run folder. `make curves` copies 
 
 The gain and corner decks drive the electrodes and set MODE as the ac bench of the sign-off does, and the noise deck sets up its analysis as the noise bench does. All three take their operating points through the same settle and rest steps. The corner deck measures each point as the ac bench measures fhp_hz, from the peak gain of a sweep from 10 uHz to 10 kHz at 20 points a decade.
 
-Every figure below comes from `make curves` at commit 0720bd9, extracted core, with three runs side by side. No run failed. At slow_cold the first operating point of several settings fell back to ngspice's transient, and the settle step took it again with the next gmin stepping factor, as in the sign-off's own runs, so every figure comes from a point at rest.
+Every figure below comes from `make curves` at commit 4e6116a, extracted core, with three runs side by side. No run failed.
 
 ## Gain and corners
 
-The midband gain is the peak of each gain curve and the corners are where the curve crosses 3 dB below it, read from the files in build/curves by linear interpolation. The decks' own measures in the same runs (gain_low_db, fhp_low_hz, fh_low_hz and their high-mode twins) give the same figures to the digits shown.
+The midband gain is the peak of each gain curve and the corners are where the curve crosses 3 dB below it, read from the files in build/curves by linear interpolation. The gain deck runs low and high mode at gain code 01, and high mode again at codes 00, 10 and 11 (gain_high_00_CORNER.txt and its twins).
 
-| Corner | Mode | Midband gain (dB) | Lower corner (Hz) | Upper corner (Hz) |
-|---|---|---|---|---|
-| tt | low | 52.08 | 0.0669 | 44.0 |
-| tt | high | 52.08 | 0.0668 | 217.6 |
-| slow_cold | low | 52.05 | 0.0635 | 45.2 |
-| slow_cold | high | 52.07 | 0.0636 | 223.2 |
-| fast_hot | low | 51.95 | 0.1569 | 40.7 |
-| fast_hot | high | 52.05 | 0.1563 | 198.2 |
+| Corner | Mode | Code | Midband gain (dB) | Lower corner (Hz) | Upper corner (Hz) |
+|---|---|---|---|---|---|
+| tt | low | 01 | 52.05 | 0.0703 | 44.0 |
+| tt | high | 01 | 52.06 | 0.0702 | 217.6 |
+| tt | high | 00 | 46.05 | 0.0698 | 219.8 |
+| tt | high | 10 | 58.05 | 0.0711 | 212.9 |
+| tt | high | 11 | 64.02 | 0.0723 | 203.8 |
+| slow_cold | low | 01 | 52.03 | 0.0669 | 45.2 |
+| slow_cold | high | 01 | 52.04 | 0.0670 | 223.0 |
+| slow_cold | high | 00 | 46.04 | 0.0678 | 226.0 |
+| slow_cold | high | 10 | 58.04 | 0.0654 | 216.7 |
+| slow_cold | high | 11 | 64.01 | 0.0624 | 204.6 |
+| fast_hot | low | 01 | 51.93 | 0.1592 | 40.7 |
+| fast_hot | high | 01 | 52.03 | 0.1588 | 198.2 |
+| fast_hot | high | 00 | 46.02 | 0.1313 | 199.6 |
+| fast_hot | high | 10 | 58.02 | 0.2112 | 195.5 |
+| fast_hot | high | 11 | 63.97 | 0.3053 | 190.1 |
 
-Every figure lies inside the specification's limits of 51 to 53 dB, 30 to 60 Hz and 150 to 300 Hz, and at most 0.5 Hz for the lower corner. MODE moves the upper corner only, and the lower corner is the same in both modes to within 1 %.
+At code 01 every figure lies inside the specification's limits of 51 to 53 dB, 30 to 60 Hz and 150 to 300 Hz, and at most 0.5 Hz for the lower corner, and the other codes lie within 0.1 dB of their 46, 58 and 64 dB. MODE moves the upper corner only, and the lower corner is the same in both modes to within 1 %. At fast_hot the lower corner rises with the code, from 0.131 Hz at 00 to 0.305 Hz at 11, because junction leakage holds the stage-2 pair's conductance when hot and it scales less than the capacitance.
 
 ![Gain against frequency](../plots/gain_vs_frequency.png)
+
+![Gain at each gain code](../plots/gain_codes.png)
 
 ## High-pass corner against VCTRL
 
 | VCTRL, share of VDD | tt (Hz) | slow_cold (Hz) | fast_hot (Hz) |
 |---|---|---|---|
-| 0 | 0.0671 | 0.0636 | 0.1570 |
-| 1/6 | 0.0672 | 0.0637 | 0.1573 |
-| 1/3 | 0.0770 | 0.0740 | 0.1759 |
-| 1/2 | 0.733 | 0.738 | 0.882 |
-| 2/3 | 1.355 | 1.341 | 1.473 |
-| 5/6 | 1.364 | 1.349 | 1.485 |
-| 1 | 1.364 | 1.349 | 1.485 |
+| 0 | 0.0703 | 0.0671 | 0.1593 |
+| 1/6 | 0.0704 | 0.0673 | 0.1601 |
+| 1/3 | 0.0907 | 0.0881 | 0.1972 |
+| 1/2 | 1.455 | 1.471 | 1.560 |
+| 2/3 | 2.677 | 2.547 | 2.709 |
+| 5/6 | 2.693 | 2.561 | 2.729 |
+| 1 | 2.694 | 2.561 | 2.729 |
 
-VDD is 1.2 V at tt, 1.08 V at slow_cold and 1.32 V at fast_hot, so VCTRL runs to a different top at each corner. At VSS these corners lie up to 0.4 % above the lower corners of the gain curves, because this deck interpolates between 20 points a decade, as the ac bench does, and the gain deck between 50. The corner rises by 20.3 times at tt, 21.2 at slow_cold and 9.46 at fast_hot from VSS to VDD (fhp_ratio of the deck). Almost all of the rise falls between a third and two thirds of VDD, around VCM, and the seven points leave the shape of the law between them unresolved.
-
-The tune bench gave 9.73 at fast_hot for the same ratio (fhp_ratio in `signoff run signoff/lecbio.toml` at commit 340e928, extracted core), when it swept only to 10 Hz in high mode, where the gain at VCTRL at VDD may still rise at the sweep's end. It now sweeps to 1 kHz and gives 9.78 (`signoff run signoff/lecbio.toml` at commit 11e3114). It still runs in high mode, so its figures differ a little from these, which come from low mode and the full sweep.
+VDD is 1.2 V at tt, 1.08 V at slow_cold and 1.32 V at fast_hot, so VCTRL runs to a different top at each corner. The corner rises by 38.3 times at tt, 38.1 at slow_cold and 17.1 at fast_hot from VSS to VDD (fhp_ratio of the deck). Almost all of the rise falls between a third and two thirds of VDD, around VCM, and the seven points leave the shape of the law between them unresolved. The tune bench of the sign-off reads the same ratio in high mode (fhp_tuning).
 
 ![High-pass corner against VCTRL](../plots/fhp_vs_vctrl.png)
 
@@ -53,9 +62,9 @@ The tune bench gave 9.73 at fast_hot for the same ratio (fhp_ratio in `signoff r
 
 | Corner | 0.1 Hz | 1 Hz | 10 Hz | 100 Hz | 1 kHz | Total, 0.1 Hz to 1 kHz |
 |---|---|---|---|---|---|---|
-| tt | 6292 | 1567 | 490 | 228 | 189 | 7.56 uVrms |
-| slow_cold | 5896 | 1482 | 459 | 206 | 167 | 6.84 uVrms |
-| fast_hot | 7822 | 1761 | 550 | 269 | 229 | 8.98 uVrms |
+| tt | 6400 | 1599 | 500 | 230 | 191 | 7.65 uVrms |
+| slow_cold | 6003 | 1516 | 470 | 209 | 169 | 6.94 uVrms |
+| fast_hot | 8019 | 1792 | 559 | 272 | 231 | 9.07 uVrms |
 
 The densities are in nV per root hertz. The total is noise_uvrms of the deck over its whole band, which is wider than the 1 to 150 Hz of the specification's noise row, so it is not that row's figure. As in the noise bench, the electrode resistors are noiseless and the signal source drives the INP electrode alone.
 
