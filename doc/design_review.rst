@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - With PR2 fixed while C_f2 falls to 1 pF, the whole front end's high-pass corner reaches 0.458 Hz at code 11 at fast_hot, 70 C, 1.32 V.
      - Breaks the 0.35 Hz budget, 8 % from the row.
      - lecbio_prbias switches the stage-2 gate-bias replica with the code in groups of 4, 4, 8 and 16 fingers, so PR2 scales with the C_f2 in use, and the balancing pair shares VG2. When hot the pair's conductance is held by junction leakage and scales less than the capacitance.
-     - Rows fhp_00, fhp_10 and fhp_11 of the gain_codes bench at both temperature ends of every corner, 0.313 Hz at worst at code 11, fast_hot and 70 C; OUT's offset at codes 01 and 11 over 30 mismatch samples by `make mismatch`.
+     - Rows fhp_00, fhp_10 and fhp_11 of the gain_codes bench at both temperature ends of every corner, 0.304 Hz at worst at code 11, fast_hot and 70 C (signoff run at commit a2406e2); OUT's offset at codes 01 and 11 over 30 mismatch samples by `make mismatch`.
    * - 19
      - Released together, the restore's charge-injection step of 2.5 mV at VPRE reaches OUT as 40 mV at code 11 and leaves about 22 mV after 3 s.
      - Risks the recovery row at codes 10 and 11.

@@ -69,35 +69,44 @@ You set the second stage's gain with GAIN1 and GAIN0, tied to VSS or VDD. The co
 | 10 | 18 dB | 58 dB | 2 pF |
 | 11 | 24 dB | 64 dB | 1 pF |
 
-C_in2 stays 16 pF at every code, so the preamp's load and its upper corner hardly move. The second stage's pseudo-resistor scales with the C_f2 in use, so its high-pass corner stays near that of code 01 at tt and slow_cold. At fast_hot junction leakage holds the pair's conductance, and the high-pass corner of the front end rises with the code. The table of GAIN_TABLE gives each code's figures.
+C_in2 stays 16 pF at every code, so the preamp's load and its upper corner hardly move. The second stage's pseudo-resistor scales with the C_f2 in use, so its high-pass corner stays near that of code 01 at tt and slow_cold. At fast_hot junction leakage holds the pair's conductance, and the high-pass corner of the front end rises with the code. The table below gives each code's figures from the same sign-off run at commit a2406e2 (gain_codes bench at codes 00, 10 and 11, at 0 and 70 C on each corner; ac bench at code 01, also at 1.08 and 1.32 V; loop bench at every code and supply end). The input range is the peak input that swings OUT by 0.402 V, the room on each side of VCM that the stage-2 swing run gives at slow_cold and 1.08 V (benches/blocks/stage2_swing.sp in `make runs`, schematic, whose output stage is the same at every code), divided by the code's gain.
 
-GAIN_TABLE_BODY
+| GAIN1 GAIN0 | Gain (dB) | Upper corner, low mode (Hz) | Upper corner, high mode (Hz) | High-pass corner, most (Hz) | Stage-2 phase margin, least (deg) | Input range at 1.08 V, peak (mV) |
+|---|---|---|---|---|---|---|
+| 00 | 45.93 to 46.06 | 34.8 to 53.1 | 173.5 to 264.2 | 0.133 | 67.0 | 2.0 |
+| 01 | 51.93 to 52.07 | 34.8 to 53.0 | 171.7 to 261.8 | 0.159 | 75.5 | 1.0 |
+| 10 | 57.91 to 58.07 | 34.7 to 52.9 | 167.7 to 257.0 | 0.212 | 85.1 | 0.51 |
+| 11 | 63.85 to 64.04 | 34.6 to 52.8 | 160.1 to 247.4 | 0.304 | 97.2 | 0.25 |
 
-A unit that leaves the feedback at a code change takes its share of the signal with it, C_unit (V_OUT - VCM) / C_f2, so the step is smallest when you change the code with OUT near VCM. After the change the two gate-current drops of the second stage rebuild with the new pseudo-resistance, and OUT wanders for seconds, by up to CODE_DRIFT at fast_hot from 01 to 11 (code_change bench, same run). OUT's input range is the same swing into 4 pF at every code, so it falls with the gain.
+Every code meets the specification's windows for the upper corners and its 0.5 Hz for the high-pass corner; the most at each code is at fast_hot and 70 C.
+
+A unit that leaves the feedback at a code change takes its share of the signal with it, C_unit (V_OUT - VCM) / C_f2, so the step is smallest when you change the code with OUT near VCM. After the change the two gate-current drops of the second stage rebuild with the new pseudo-resistance, and OUT wanders for seconds. The code_change bench of the same run reads OUT's step at the change instant as 0.3 and -2.0 mV at tt, 0.2 and -1.3 mV at slow_cold and -2.7 and 19.9 mV at fast_hot, from 01 to 00 and from 01 to 11, and OUT's level 2 s later 254 mV away from its level before at fast_hot from 01 to 11 (tt 3.5 mV, slow_cold -14.9 mV). The front end architecture budgets OUT back within 10 mV within 10 s; that is not met at fast_hot and not yet run to 10 s, and signoff/pending lists it. OUT's input range is the same swing into 4 pF at every code, so it falls with the gain.
 
 ![Gain at each gain code](plots/gain_codes.png)
 
 ## Electrical characteristics
 
-The minimum and maximum are taken over the three corners and, where the row has them, over 0 and 70 C and 1.08 and 1.32 V on each corner. They come from `signoff run signoff/lecbio.toml`, the run that `make test` makes, at commit 11e3114 (printed by `tclsh scripts/datasheet_table.tcl` from its spec/values.csv), which simulates the same circuit as this release. The typical values are those of tt at 1.2 V and 27 C, from `make curves` at commit 0720bd9 where the sign-off row has conditions. Every transistor figure has the preamp core extracted and the bias, gate-bias and second-stage blocks as schematics with estimated wire loads. The sign-off's own table labels such a mixed netlist "schematic".
+The minimum and maximum are taken over the three corners and, where the row has them, over 0 and 70 C and 1.08 and 1.32 V on each corner, at gain code 01. They come from `signoff run signoff/lecbio.toml`, the run that `make test` makes, on a fresh clone at commit a2406e2 (printed by `tclsh scripts/datasheet_table.tcl` from its spec/values.csv), which simulates the same circuit as this release. The typical values are those of tt at 1.2 V and 27 C, from `make curves` at commit 4e6116a where the sign-off row has conditions. Every transistor figure has the preamp core extracted and the bias, gate-bias and second-stage blocks as schematics with estimated wire loads. The sign-off's own table labels such a mixed netlist "schematic".
 
 | Parameter | Conditions | Minimum | Typical | Maximum | Unit | Source |
 |---|---|---|---|---|---|---|
-| Midband gain | low mode | 51.95 | 52.08 | 52.09 | dB | sign-off ac, curves |
-| Midband gain | high mode | 52.03 | 52.08 | 52.09 | dB | sign-off ac, curves |
+| Midband gain | low mode | 51.93 | 52.05 | 52.07 | dB | sign-off ac, curves |
+| Midband gain | high mode | 52.00 | 52.06 | 52.07 | dB | sign-off ac, curves |
 | Upper -3 dB corner | low mode | 34.8 | 44.0 | 53.0 | Hz | sign-off ac, curves |
-| Upper -3 dB corner | high mode | 171.8 | 217.6 | 261.9 | Hz | sign-off ac, curves |
-| High-pass -3 dB corner | VCTRL = VSS | 0.064 | 0.067 | 0.157 | Hz | sign-off ac, curves |
-| Input-referred noise | 1 to 150 Hz, high mode | 3.55 | 3.89 | 4.47 | uVrms | sign-off noise, an estimate from .noise |
-| Input-referred noise density | 10 Hz, high mode | 459 | 490 | 550 | nV/sqrt(Hz) | curves |
-| CMRR | 50 Hz, 30 mismatch samples at each corner | 76.1 | | 81.8 | dB | sign-off cmrr |
-| Supply rejection | 50 Hz, from VDD | 64.7 | | 95.4 | dB | sign-off ac (psrr_db) |
-| Gain on the electrode transient | 10 Hz, 300 mV offset, 50 Hz common mode | 52.00 | 52.05 | 52.05 | dB | sign-off tran |
+| Upper -3 dB corner | high mode | 171.7 | 217.6 | 261.8 | Hz | sign-off ac, curves |
+| High-pass -3 dB corner | VCTRL = VSS | 0.067 | 0.070 | 0.159 | Hz | sign-off ac, curves |
+| High-pass tuning ratio | VCTRL from VSS to VDD, high mode | 18.2 | 40.5 | 40.5 | | sign-off tune |
+| Input-referred noise | 1 to 150 Hz, high mode | 3.60 | 3.95 | 4.54 | uVrms | sign-off noise, typical from its noise_stretch row at tt; an estimate from .noise |
+| Input-referred noise density | 10 Hz, high mode | 470 | 500 | 559 | nV/sqrt(Hz) | curves |
+| CMRR | 50 Hz, 30 mismatch samples at each corner | 75.8 | | 85.6 | dB | sign-off cmrr |
+| Supply rejection | 50 Hz, from VDD | 64.6 | | 77.2 | dB | sign-off ac (psrr_db) |
+| Gain on the electrode transient | 10 Hz, 300 mV offset, 50 Hz common mode | 51.98 | 52.03 | 52.03 | dB | sign-off tran |
 | Phase margin, preamp loop | both modes | 90.4 | | 91.3 | deg | sign-off loop |
-| Phase margin, second-stage loop | 4 pF load | 69.2 | | 78.8 | deg | sign-off loop |
+| Phase margin, second-stage loop | 4 pF load, every gain code | 67.0 | | 108.9 | deg | sign-off loop, least at code 00 |
 | Supply power | high mode, IREF included | | 1.02 | | uW | sign-off power, tt only |
-| OUT mean less VCM | 12 s of a 1 mV peak signal | 0.7 | 0.7 | 71.2 | mV | sign-off fullscale, misses the 30 mV budget at fast_hot |
-| Model upper corner against transistors | both modes | 1.35 | | 3.23 | % | make model |
+| OUT mean less VCM | 12 s of a 1 mV peak signal | 0.6 | 0.6 | 69.6 | mV | sign-off fullscale, misses the 30 mV budget at fast_hot |
+| Model upper corner against transistors | both modes | 0.87 | | 3.28 | % | sign-off model |
+| Model high-pass corner against transistors | VCTRL at VSS and at VDD | 0.95 | | 2.65 | % | sign-off model |
 | Preamp core area | drawn | | 57,871 | | um2 | layout |
 
 ![Gain against frequency](plots/gain_vs_frequency.png)
@@ -134,4 +143,4 @@ The preamp core is drawn by layout/lecbio_preamp_core.tcl in Magic from the kit'
 
 ## Open items
 
-signoff/pending lists every figure not met and every part not built, with its reason. At this release it holds the OUT mean of the fullscale row at fast_hot, the power-up settling path, the programmable second-stage gain, a budget of the front end architecture (OUT's DC level over mismatch), and a 'tool:' row on two rules of the kit's DRC deck.
+signoff/pending lists every figure not met and every part not built, with its reason. At this release it holds the OUT mean of the fullscale row at fast_hot, the power-up settling path, two budgets of the front end architecture (OUT's DC level over mismatch at codes 01 and 11, and OUT's settling after a gain-code change), and a 'tool:' row on two rules of the kit's DRC deck.

@@ -99,7 +99,7 @@ With the gain code built, the C_f2 units out of use rest on VCM, which carries h
 A transient that changes the gain code under a signal (benches/code_change.sp) stopped on too small a timestep at the edge at tt whenever the second-stage replica in lecbio_prbias was switched at its drains, and also with the groups switched at their gates from a CMOS pull-up to VDD. Edges of 100 us to 20 ms in up to twenty pieces, trapezoidal integration, itl4 of 100 and 500, chgtol, rshunt, KLU, a larger gmin, a pad capacitance and a source resistance on IREF, and larger wire loads on the replica's pA nodes changed nothing. The groups now keep their drains on D2 and take their gates either from VG2 through a thick-oxide NMOS switch or from VDD through a thick-oxide PMOS on the same enable line. An NMOS pull-up on the complementary line, the first fix, held a group out of use only about 0.1 V above VCM; the PMOS pull-up is 10 um long, so that the current that it passes with the switch while the line crosses mid-rail stays near 10 nA for a few ns and barely moves VG2, and the transient then runs (code_change bench at tt: 0.35 and -1.51 mV). The pin edge is 1 us, so that both decoders switch in one step of the transient. A group with its gate on VCM, as first drawn, leaked more than the pA reference at fast_hot and turned VG2 off at codes 00 to 10, which the model fit found.
 
 ## Tuning ratio short of 10 at fast_hot
-The stretch row fhp_tuning read 9.78 at fast_hot (`signoff run signoff/lecbio.toml` at commit 11e3114), because junction leakage holds the hot pseudo-resistance at the default low while the tail of lecbio_prbias adds only 20 times the floor current at VCTRL = VDD. The one recorded attempt doubled the tail to 2 nA. With the code-switched replica of stage 2 already in place, `signoff sim signoff/lecbio.toml tune --corner tt,slow_cold,fast_hot` gave 12.7, 21.7 and 21.0 before the change and 23.0, 40.3 and 40.5 after it at fast_hot, slow_cold and tt, and the default corner fhp_a_hz moved by less than 0.2 %. The change was taken.
+The stretch row fhp_tuning read 9.78 at fast_hot (`signoff run signoff/lecbio.toml` at commit 11e3114), because junction leakage holds the hot pseudo-resistance at the default low while the tail of lecbio_prbias adds only 20 times the floor current at VCTRL = VDD. The one recorded attempt doubled the tail to 2 nA. With the code-switched replica of stage 2 already in place, `signoff sim signoff/lecbio.toml tune --corner tt,slow_cold,fast_hot` gave 12.7, 21.7 and 21.0 before the change and 23.0, 40.3 and 40.5 after it at fast_hot, slow_cold and tt, and the default corner fhp_a_hz moved by less than 0.2 %. The change was taken. With the final gate-bias groups the sign-off at commit a2406e2 reads 18.2 at fast_hot and 40.5 at tt.
 
 ## Upper corner lower at the high gain codes
 At code 11 the high-mode upper corner lies 6 to 8 % below code 00 (gain_codes bench, tt, 0 and 70 C), where the front end architecture expected 2 % from the stage-2 closed-loop bandwidth of 1.65 kHz at tt. With 1 pF of feedback the virtual ground at INV is weaker, so the stage-2 input loads the preamp differently and the preamp's own corner falls by about 4.6 % (209.8 against 219.9 Hz at tt on a debug run of the whole front end), while the stage-2 pole costs the rest. The windows of the specification still hold at every code, and the lowest high-mode corner, at slow_cold and 70 C at code 11, is 160 Hz.
