@@ -110,3 +110,6 @@ The cmrr bench found no operating point at rest in 4 of 30 mismatch samples at s
 ## Code-change jump read with the drift
 At fast_hot the code_change bench read OUT's jump from 01 to 11 as 32.05 mV, past the project's 30 mV row (`signoff sim signoff/lecbio.toml code_change --corner fast_hot`). The bench took the jump as the mean of one signal period after the change less that before it, and OUT drifts from the change on, by 254 mV in 2 s there, as the gate-current drops of stage 2 rebuild with the new pseudo-resistance: the period after the change held about 24 mV of that drift. The bench now takes the drift's slope from the next period and reads the jump back at the change instant, 19.9 mV at fast_hot; the drift stays printed as level_11_mv. The drift itself belongs to OUT's offset, which signoff/pending lists.
 
+
+## Pad capacitance on IREF stopped the transient
+A 1 pF capacitor from IREF to VSS in benches/fixture.sp, for the pad and bench wiring, stopped the tran bench at slow_cold on too small a timestep with trouble at node iref (.ci/run on a fresh clone at commit 2657746), while it changed nothing in the small-signal benches. IREF is the gate of a diode stack fed with 100 nA, so the capacitor and the stack's pA-level conductance at the start of the transient make a node that ngspice cannot step. The fixture has no capacitor on IREF again, and the tran bench runs at every corner (signoff run at commit a2406e2).
