@@ -112,4 +112,4 @@ At fast_hot the code_change bench read OUT's jump from 01 to 11 as 32.05 mV, pas
 
 
 ## Pad capacitance on IREF stopped the transient
-A 1 pF capacitor from IREF to VSS in benches/fixture.sp, for the pad and bench wiring, stopped the tran bench at slow_cold on too small a timestep with trouble at node iref (.ci/run on a fresh clone at commit 2657746), while it changed nothing in the small-signal benches. IREF is the gate of a diode stack fed with 100 nA, so the capacitor and the stack's pA-level conductance at the start of the transient make a node that ngspice cannot step. The fixture has no capacitor on IREF again, and the tran bench runs at every corner (signoff run at commit a2406e2).
+A 1 pF capacitor from IREF to VSS in benches/fixture.sp, for the pad and bench wiring, stopped the tran bench at slow_cold on too small a timestep with trouble at node iref (.ci/run on a fresh clone at commit 2657746), while it changed nothing in the small-signal benches. IREF is the gate of a diode stack fed with 100 nA; why the capacitor there stops the step was not traced further. The fixture has no capacitor on IREF again, and the tran bench runs at every corner (signoff run at commit a2406e2).
