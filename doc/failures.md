@@ -105,10 +105,10 @@ The stretch row fhp_tuning read 9.78 at fast_hot (`signoff run signoff/lecbio.to
 At code 11 the high-mode upper corner lies 6 to 8 % below code 00 (gain_codes bench, tt, 0 and 70 C), where the front end architecture expected 2 % from the stage-2 closed-loop bandwidth of 1.65 kHz at tt. With 1 pF of feedback the virtual ground at INV is weaker, so the stage-2 input loads the preamp differently and the preamp's own corner falls by about 4.6 % (209.8 against 219.9 Hz at tt on a debug run of the whole front end), while the stage-2 pole costs the rest. The windows of the specification still hold at every code, and the lowest high-mode corner, at slow_cold and 70 C at code 11, is 160 Hz.
 
 ## Operating points lost to gmin stepping
-The cmrr bench found no operating point at rest in 4 of 30 mismatch samples at slow_cold (samples 4, 9, 23 and 25, `signoff sim signoff/lecbio.toml cmrr --corner slow_cold`), and the same samples failed at code 11 in `make mismatch`. Every gmin stepping factor from 1.5 to 1000, spice3 gmin and source stepping, nodesets on 37 nodes at their rest levels and a gmin of 1e-12 all ended in ngspice's transient fallback with NINP near 77 mV. Holding NINP at VCM with a source let the point settle with 3 fA through the source, and a DC sweep of that source showed a single rest level, so the circuit has one operating point there and the stepping path has a fold: the stage-2 loop loses its solution when NINP passes 0.30 to 0.34 V on the way up. The first Newton iteration from zero never converges in these decks, because the kit's compact models limit no voltage step and it ends in NaN, so every point comes from gmin stepping. The sign-off took operating points at reltol 1e-4. At reltol 1e-3 the four samples settle in the first attempt, with 1800 to 2300 iterations, and the samples that settled before give the same CMRR within 0.003 dB. The sign-off configuration now takes reltol 1e-3 and noopiter, the transient benches keep 1e-4 for their own runs, and one cmrr corner costs about 5 CPU minutes against 41 before.
+The cmrr bench found no operating point at rest in 4 of 30 mismatch samples at slow_cold (samples 4, 9, 23 and 25, `signoff sim signoff/lecbio.toml cmrr --corner slow_cold` on the tree of commit 2657746 with the settle steps of the small-signal benches taken out), and the same samples failed at code 11 in the `make mismatch` run recorded before commit c551eea. Every gmin stepping factor from 1.5 to 1000, spice3 gmin and source stepping, nodesets on 37 nodes at their rest levels and a gmin of 1e-12 all ended in ngspice's transient fallback with NINP near 77 mV. Holding NINP at VCM with a source let the point settle with 3 fA through the source, and a DC sweep of that source showed a single rest level, so the circuit has one operating point there and the stepping path has a fold: the stage-2 loop loses its solution when NINP passes 0.30 to 0.34 V on the way up. The first Newton iteration from zero never converges in these decks, because the kit's compact models limit no voltage step and it ends in NaN, so every point comes from gmin stepping. The sign-off took operating points at reltol 1e-4. At reltol 1e-3 the four samples settle in the first attempt, with 1800 to 2300 iterations, and nine samples that settled in both runs give the same CMRR within 0.003 dB (the same command before and after the change). The sign-off configuration now takes reltol 1e-3 and noopiter, the transient benches keep 1e-4 for their own runs, and one cmrr corner costs about 5 CPU minutes against 41 before.
 
 ## Code-change jump read with the drift
-At fast_hot the code_change bench read OUT's jump from 01 to 11 as 32.05 mV, past the project's 30 mV row (`signoff sim signoff/lecbio.toml code_change --corner fast_hot`). The bench took the jump as the mean of one signal period after the change less that before it, and OUT drifts from the change on, by 254 mV in 2 s there, as the gate-current drops of stage 2 rebuild with the new pseudo-resistance: the period after the change held about 24 mV of that drift. The bench now takes the drift's slope from the next period and reads the jump back at the change instant, 19.9 mV at fast_hot; the drift stays printed as level_11_mv. The drift itself belongs to OUT's offset, which signoff/pending lists.
+At fast_hot the code_change bench read OUT's jump from 01 to 11 as 32.05 mV, past the project's 30 mV row (`signoff sim signoff/lecbio.toml code_change --corner fast_hot` on the tree committed as c551eea, before its change to this bench). The bench took the jump as the mean of one signal period after the change less that before it, and OUT drifts from the change on, by 254 mV in 2 s there, as the gate-current drops of stage 2 rebuild with the new pseudo-resistance: the period after the change held about 24 mV of that drift. The bench now takes the drift's slope from the next period and reads the jump back at the change instant, 19.9 mV at fast_hot (signoff run at commit a2406e2); the drift stays printed as level_11_mv. The drift itself belongs to OUT's offset, which signoff/pending lists.
 
 
 ## Pad capacitance on IREF stopped the transient
