@@ -31,7 +31,7 @@ Xprbias vdd 0 vctrl vref vcm ipr gain1 gain0 vg1 vg2 lecbio_prbias
 XLib2 ib2 ib2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=2
 
 * preamp core, feedback returned on its own output
-Xcore vdd 0 inp inn vpre vpre vref vg1 mode_buf mode_inv vtail vcasn vcasp lecbio_preamp_core
+Xcore vdd 0 inp inn vpre vpre vref vg1 mode_buf mode_inv vtail vcasn vcasp 0 vdd 0 vdd lecbio_preamp_core
 
 * next stage as load, C_Lx and the 16 pF input of stage 2 to its virtual ground
 XCL vpre 0 cap_cmim w=19.8u l=19.8u

@@ -21,9 +21,9 @@ Cen 0 inn 47n
 * front end with its two feedback returns opened by probes
 Xbias vdd 0 iref mode vref vcm ipr ib2 mode_buf mode_inv vtail vcasn vcasp lecbio_bias
 Xprbias vdd 0 vctrl vref vcm ipr gain1 gain0 vg1 vg2 lecbio_prbias
-Xcore vdd 0 inp inn vpre pre_fb vref vg1 mode_buf mode_inv vtail vcasn vcasp lecbio_preamp_core
+Xcore vdd 0 inp inn vpre pre_fb vref vg1 mode_buf mode_inv vtail vcasn vcasp 0 vdd 0 vdd lecbio_preamp_core
 XCL vpre 0 cap_cmim w=19.8u l=19.8u
-Xstage2 vdd 0 vpre out out_fb vcm vg2 ib2 gain1 gain0 lecbio_stage2
+Xstage2 vdd 0 vpre out out_fb vcm vg2 ib2 gain1 gain0 0 vdd 0 vdd lecbio_stage2
 XWpre vpre 0 cparasitic c=50f
 XWout out 0 cparasitic c=50f
 XCadc out 0 cap_cmim w=51.6u l=51.6u

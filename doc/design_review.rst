@@ -101,17 +101,17 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A restore switch from NM to FB closes the preamp loop through tens of MOhm into 22 pF, a pole near 73 Hz inside the OTA's band, which left 10 to 18 deg of margin at every corner.
      - Blocks the restore rows.
      - No switch sits in a loop. S1 and S2 tie NM and NP to VREF, and the output plate of the inverting C_f moves from FB to VREF, opening before the plate returns on release.
-     - Not built yet. The restore and powerup rows, and a restore-state run showing both OTAs open loop, come with the fast-restore path, which signoff/pending lists as powerup_settling.
+     - Built: S1 and S2 are drawn into the core beside NM and NP as mirror images, and the plate switch of the inverting C_f beside the FB line; the drawn core passes DRC, LVS and core_noise with them (signoff/lecbio_preamp_core.toml). lecbio_restore is built and passes its block bench (benches/blocks/restore.toml). The front end does not connect it yet and holds the switches open, because with it connected the front end's transients stopped in ngspice (doc/failures.md); the restore and powerup rows therefore have no bench, and signoff/pending lists them.
    * - 16
      - A restore that leaves NINP to its balancing pair starts stage 2 from NINP at 0 V after a supply ramp, so OUT sits at a rail for tens of seconds at every corner.
      - Blocks the powerup row.
      - S4 ties NINP to VCM together with S3 on INV, so both gate-current drops rebuild together.
-     - Not built yet, as case 15.
+     - Built: S4 ties NINP to VCM with S3 (lecbio_stage2). The powerup row that covers the case has no bench yet, as case 15.
    * - 17
      - A SAT window of 0.2 V trips on a 2 mV R wave at code 00, and at code 11 a 1.5 mV step leaves OUT clipped while the preamp stays inside the window.
      - Corrupts large beats, leaves small steps clipped.
      - The window is VREF plus or minus 0.3 V, OR-ed with OUT within 0.1 V of a rail, and the controller restores only after SAT has stayed high for 200 ms.
-     - Not built yet, as case 15.
+     - Built in lecbio_satdet, with only thick-oxide gates on VPRE, and characterized on its block bench over 30 mismatch samples at every corner and temperature (benches/blocks/satdet.toml). It is not connected in the front end yet, as case 15, so the SAT rows have no bench; a run with it connected found that at slow_cold the 2.5 mV signal itself brings OUT within 40 mV of VSS and SAT flags it (signoff/pending).
    * - 18
      - With PR2 fixed while C_f2 falls to 1 pF, the whole front end's high-pass corner reaches 0.458 Hz at code 11 at fast_hot, 70 C, 1.32 V.
      - Breaks the 0.35 Hz budget, 8 % from the row.
@@ -121,4 +121,4 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Released together, the restore's charge-injection step of 2.5 mV at VPRE reaches OUT as 40 mV at code 11 and leaves about 22 mV after 3 s.
      - Risks the recovery row at codes 10 and 11.
      - Stage 2 is released 1 to 3 ms after the preamp through a delay of real devices, so C_in2 stores the preamp's release step.
-     - Not built yet. The restore row at code 11 comes with the fast-restore path.
+     - Built in lecbio_restore: the release of stage 2 follows the preamp's by 2.08 to 2.18 ms, and each stage's plates return 21 to 23 us after its switches open, at every corner and temperature (benches/blocks/restore.toml, schematic). The restore row at code 11 has no bench yet, as case 15.

@@ -97,14 +97,18 @@ proc ntap {x0 y0 x1 y1 {kind nsc}} {
 # Inside the amplifier, wires run horizontal on Metal2 and vertical on Metal3.
 # Trunks on the left carry every net, and four rails repeat on the right.
 set spine_nets {VSS VDD OUT FB VREF VG MODE_BUF MODE_INV VTAIL VCASN VCASP
-    DP DM NX NY NSW PD PX PSW TAIL SHIFT GFB}
+    DP DM NX NY NSW PD PX PSW TAIL SHIFT GFB RS RSB RP RPB}
 set index 0
 foreach net $spine_nets {
     set trunk($net) [expr {23.0 + 0.8 * $index}]
     incr index
 }
-foreach net {VSS VDD VG VREF} x {221.0 222.0 223.0 224.0} {
+foreach net {VSS VDD VG VREF RS RSB} x {221.0 222.0 223.0 224.0 225.0 225.8} {
     set right($net) $x
+}
+# rails of the restore switch beside NM, mirror images of the right rails
+foreach net {VSS VREF RS RSB} {
+    set left($net) [expr {226.2 - $right($net)}]
 }
 set top_y 0.0
 
@@ -137,9 +141,11 @@ proc channel_height {nets} {
 }
 
 # single-finger pins, jogged out on Metal1 so that stubs clear the gate
-proc jog {x y dir} {
+# A short gate brings its contact pad close to the pins, so the jog of a short
+# device starts on the outer half of the pin (inset below zero).
+proc jog {x y dir {inset 0.08}} {
     set end [expr {$x + $dir * 0.75}]
-    set inner [expr {$x - $dir * 0.08}]
+    set inner [expr {$x - $dir * $inset}]
     set outer [expr {$end + $dir * 0.15}]
     rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.15}] [expr {max($inner, $outer)}] [expr {$y + 0.15}]
     lift $end $y
@@ -179,10 +185,16 @@ proc unit_row {name type y w l nf drain gate rail} {
 }
 
 # global tracks join the right rails to the spine
+# The tracks of the restore switches' nets reach the left rails too.
 set y 1.0
-foreach net {VSS VDD VG VREF} {
+foreach net {VSS VDD VG VREF RS RSB} {
     to_trunk $net $y $right($net)
     via via2 $right($net) $y
+    if {[info exists left($net)]} {
+        hwire $y $left($net) $trunk($net)
+        via via2 $left($net) $y
+        set left_low($net) $y
+    }
     set y [expr {$y + 0.8}]
 }
 
@@ -228,7 +240,7 @@ set y [expr {$y + 3.0}]
 
 # single-finger device with its pins stubbed up to a channel
 # Pins are the drain, gate and source nets. Flip puts the drain on the right.
-proc small_device {name type x y w l pins tracks {flip 0}} {
+proc small_device {name type x y w l pins tracks {flip 0} {inset 0.08}} {
     set dev [device $name $type $x $y $w $l 1]
     if {$flip} {
         select cell $name
@@ -238,8 +250,8 @@ proc small_device {name type x y w l pins tracks {flip 0}} {
     dict with dev {}
     set side [expr {$flip ? 1 : -1}]
     lassign $pins drain gate_net source
-    set drain_x [jog [expr {$cx + $side * $pitch / 2.0}] $cy $side]
-    set source_x [jog [expr {$cx - $side * $pitch / 2.0}] $cy [expr {-$side}]]
+    set drain_x [jog [expr {$cx + $side * $pitch / 2.0}] $cy $side $inset]
+    set source_x [jog [expr {$cx - $side * $pitch / 2.0}] $cy [expr {-$side}] $inset]
     stub $drain_x $cy [dict get $tracks $drain]
     stub $source_x $cy [dict get $tracks $source]
     stub $cx [expr {$cy + $gate}] [dict get $tracks $gate_net]
@@ -258,15 +270,27 @@ proc reach {tracks_var net x} {
 }
 
 # row of single-finger devices centred on row_cy, each entry name type x w l pins
-proc place_row {extent_var row_cy tracks devices} {
+proc place_row {extent_var row_cy tracks devices {inset 0.08}} {
     upvar $extent_var extent
+    set placed {}
     foreach {name type x w l pins} $devices {
         set probe [device probe $type 0 0 $w $l 1]
         set height [expr {[dict get $probe y1] - [dict get $probe y0]}]
         select cell probe
         delete
-        set dev [small_device $name $type $x [expr {$row_cy - $height / 2.0}] $w $l $pins $tracks]
+        set dev [small_device $name $type $x [expr {$row_cy - $height / 2.0}] $w $l $pins $tracks 0 $inset]
         foreach net $pins {reach extent $net [expr {[dict get $dev x1] + 1.0}]}
+        lappend placed $dev
+    }
+    return $placed
+}
+
+# Metal2 pads on both gate contacts of a short device, for the minimum Metal2 area
+proc gate_pads {dev} {
+    dict with dev {}
+    foreach sign {-1 1} {
+        set gy [expr {$cy + $sign * $gate}]
+        rect metal2 [expr {$cx - 0.2}] [expr {$gy - 0.2}] [expr {$cx + 0.2}] [expr {$gy + 0.2}]
     }
 }
 
@@ -445,6 +469,83 @@ set nm_high [dict get $tracks IN]
 vwire $nm_x $nm_low $nm_high
 vwire $np_x $np_low $nm_high
 set y [expr {$y + 2.3 + [channel_height $pr_nets] + 1.0}]
+
+# input-node restore switches
+# S1 beside NM and S2 beside NP are mirror images about the pair's axis. Each
+# device of S2 is S1's turned sideways at the mirrored place, and every wire of
+# S2 is S1's mirrored, so that both nodes see the same diffusion and wiring.
+# Positions u count from the left edge for S1 and from the right edge for S2.
+puts "preamp layout: restore switches"
+proc mx {side u} {
+    global xc
+    return [expr {$side > 0 ? $u : 2 * $xc - $u}]
+}
+
+proc mrect {side layer u0 y0 u1 y1} {
+    set x0 [mx $side $u0]
+    set x1 [mx $side $u1]
+    rect $layer [expr {min($x0, $x1)}] $y0 [expr {max($x0, $x1)}] $y1
+}
+
+# one transmission gate, NMOS below with its substrate tie, PMOS above in its NWell on VREF
+proc restore_switch {side node node_u nname pname y} {
+    global xc
+    set u0 8.0
+    set top $y
+    foreach {name type gate_net} [list $nname sg13_hv_nmos RS $pname sg13_hv_pmos RSB] {
+        set l [expr {$type eq "sg13_hv_nmos" ? 0.45 : 0.4}]
+        set w [expr {$type eq "sg13_hv_nmos" ? 0.3 : 1.0}]
+        set probe [device probe $type 0 0 $w $l 1]
+        set width [expr {[dict get $probe x1] - [dict get $probe x0]}]
+        set height [expr {[dict get $probe y1] - [dict get $probe y0]}]
+        select cell probe
+        delete
+        if {$type eq "sg13_hv_pmos"} {
+            # NWell tie below the device, joined to the VREF rail on Metal1
+            set tap_y [expr {$top + 0.6}]
+            mrect $side nwell [expr {$u0 - 1.0}] [expr {$tap_y - 1.0}] [expr {$u0 + $width + 1.0}] [expr {$tap_y + 2.4 + $height}]
+            lassign [list [mx $side $u0] [mx $side [expr {$u0 + $width}]]] a b
+            ntap [expr {min($a, $b)}] [expr {$tap_y - 0.15}] [expr {max($a, $b)}] [expr {$tap_y + 0.15}] hvnsc
+            mrect $side metal1 [expr {[rail_x_u $side VREF] - 0.2}] [expr {$tap_y - 0.15}] $u0 [expr {$tap_y + 0.15}]
+            lift [mx $side [rail_x_u $side VREF]] $tap_y
+            set dev_y [expr {$tap_y + 1.2}]
+        } else {
+            # substrate tie below the device, joined to the VSS rail on Metal1
+            set tap_y $top
+            lassign [list [mx $side $u0] [mx $side [expr {$u0 + $width}]]] a b
+            ptap [expr {min($a, $b)}] [expr {$tap_y - 0.15}] [expr {max($a, $b)}] [expr {$tap_y + 0.15}]
+            mrect $side metal1 [expr {[rail_x_u $side VSS] - 0.2}] [expr {$tap_y - 0.15}] $u0 [expr {$tap_y + 0.15}]
+            lift [mx $side [rail_x_u $side VSS]] $tap_y
+            set dev_y [expr {$tap_y + 1.5}]
+        }
+        # the device, its drain towards the node, and a channel of three tracks above it
+        set x [expr {$side > 0 ? $u0 : 2 * $xc - $u0 - $width}]
+        set tracks [channel [expr {$dev_y + $height + 0.3}] [list $node VREF $gate_net]]
+        gate_pads [small_device $name $type $x $dev_y $w $l [list $node $gate_net VREF] $tracks [expr {$side > 0}] -0.02]
+        set far [expr {$u0 + $width + 1.0}]
+        hwire [dict get $tracks $node] [mx $side [expr {$u0 - 1.0}]] [mx $side $node_u]
+        via via2 [mx $side $node_u] [dict get $tracks $node]
+        foreach net [list VREF $gate_net] {
+            hwire [dict get $tracks $net] [mx $side [rail_x_u $side $net]] [mx $side $far]
+            via via2 [mx $side [rail_x_u $side $net]] [dict get $tracks $net]
+        }
+        set top [expr {$dev_y + $height + 0.3 + [channel_height [list $node VREF $gate_net]] + 0.6}]
+    }
+    return $top
+}
+
+# rail positions counted from the switch's own edge
+proc rail_x_u {side net} {
+    global left
+    return $left($net)
+}
+
+set switch_y 102.0
+set switch_top [restore_switch 1 NM $nm_x XS1N XS1P $switch_y]
+restore_switch -1 NP $nm_x XS2N XS2P $switch_y
+foreach net {VSS VREF RS RSB} {
+    vwire $left($net) $left_low($net) $switch_top
+}
 
 # tail, twelve 8 um by 8 um devices each side of TMID
 puts "preamp layout: tail"
@@ -738,8 +839,42 @@ via via4 $fb_x $fb_y
 rect metal4 [expr {$fb_x - 0.3}] [expr {$fb_y - 0.3}] [expr {$fb_x + 0.3}] [expr {$fb_y + 0.3}]
 via via3 $fb_x $fb_y
 rect metal3 [expr {$fb_x - 0.3}] [expr {$fb_y - 0.3}] [expr {$fb_x + 0.3}] [expr {$fb_y + 0.3}]
-via via2 $fb_x $fb_y
-to_trunk FB $fb_y $fb_x
+
+# feedback plate switch
+# A row above the amplifier: PF, the inverting C_f's output plate, comes down
+# at fb_x and meets FB through one gate and VREF through the other. The row
+# starts just above the PMOS mirror, so the core stays under 0.06 mm2.
+puts "preamp layout: plate switch"
+set y [expr {$top_y + 0.8}]
+set plate_nets {PF FB VREF RP RPB VSS VDD}
+set tracks [channel [expr {$y + 3.0}] $plate_nets]
+set row_cy [expr {$y + 1.6}]
+set extent [dict create]
+set placed [place_row extent $row_cy $tracks {
+    XPFN sg13_lv_nmos 56.0 0.3 0.6 {PF RPB FB}
+    XPRN sg13_lv_nmos 60.0 0.3 0.6 {PF RP VREF}
+    XPFP sg13_lv_pmos 70.0 0.3 0.6 {PF RP FB}
+    XPRP sg13_lv_pmos 74.0 0.3 0.6 {PF RPB VREF}
+} -0.02]
+foreach dev $placed {gate_pads $dev}
+ptap 55.0 [expr {$y + 0.2}] 63.0 [expr {$y + 0.5}]
+rect metal1 53.0 [expr {$y + 0.2}] 55.2 [expr {$y + 0.5}]
+lift 53.2 [expr {$y + 0.35}]
+stub 53.2 [expr {$y + 0.35}] [dict get $tracks VSS]
+reach extent VSS 53.2
+rect nwell 67.5 [expr {$y - 0.6}] 79.0 [expr {$row_cy + 1.3}]
+ntap 69.0 [expr {$y + 0.2}] 77.0 [expr {$y + 0.5}]
+rect metal1 76.8 [expr {$y + 0.2}] 78.5 [expr {$y + 0.5}]
+lift 78.3 [expr {$y + 0.35}]
+stub 78.3 [expr {$y + 0.35}] [dict get $tracks VDD]
+reach extent VDD 78.3
+vwire $fb_x $fb_y [dict get $tracks PF]
+via via2 $fb_x [dict get $tracks PF]
+reach extent PF $fb_x
+# PF has no trunk, so its track starts left of the first device's drain
+reach extent PF 54.5
+draw_tracks $tracks $extent
+set plate_top [expr {[dict get $tracks VDD] + 0.5}]
 via via6 $gnd_x $mid_y
 via via6 $gnd_x [expr {[unit_y 0] + 6.35}]
 rect metal7 [expr {$gnd_x - 1.0}] [expr {[unit_y 0] + 6.35}] [expr {$gnd_x + 1.0}] $mid_y
@@ -754,14 +889,14 @@ foreach x [list $nm_x $np_x] name {INP INN} {
 
 # trunks and ports
 foreach net $spine_nets {
-    set end [expr {$net eq "FB" ? $fb_y : $top_y}]
+    set end [expr {$net in $plate_nets ? [dict get $tracks $net] : $top_y}]
     vwire $trunk($net) 0.6 $end
 }
 foreach net [array names right] {
     vwire $right($net) 0.6 $top_y
 }
 set port_y [expr {$top_y - 1.0}]
-foreach net {VDD VSS OUT FB VREF VG MODE_BUF MODE_INV VTAIL VCASN VCASP} {
+foreach net {VDD VSS OUT FB VREF VG MODE_BUF MODE_INV VTAIL VCASN VCASP RS RSB RP RPB} {
     label_at $net metal3 $trunk($net) $port_y
 }
 

@@ -8,7 +8,10 @@
 // (zeros far above the band), the preamp's slew limit, common-mode and supply rejection, and a
 // supply or temperature dependence other than the corner's own fit. It takes the gain code as
 // static: a change of code takes effect at the next step, without the charge that the switched
-// feedback units carry over.
+// feedback units carry over. While RESTORE is high it holds each node at its rest level; when
+// RESTORE falls it releases the preamp after RELEASE_1 and stage 2 a further RELEASE_2 later,
+// with no charge injection and no drift of the input nodes towards their own equilibria. SAT
+// compares the preamp output and OUT with the comparators' fitted thresholds, with no delay.
 module lecbio_frontend #(
     // integration step, s
     parameter real DT = 10.0e-6,
@@ -110,7 +113,17 @@ module lecbio_frontend #(
     parameter real V_OUT0_10 = 0.0 / 0.0,
     parameter real V_OUT0_11 = 0.0 / 0.0,
     parameter real V_OUT_MIN = 0.0 / 0.0,
-    parameter real V_OUT_MAX = 0.0 / 0.0
+    parameter real V_OUT_MAX = 0.0 / 0.0,
+
+    // restore: release delays of the preamp after RESTORE falls and of stage 2 after the preamp, s
+    parameter real RELEASE_1 = 0.0 / 0.0,
+    parameter real RELEASE_2 = 0.0 / 0.0,
+
+    // SAT thresholds: the preamp output's window about its rest level, and OUT's levels near the rails
+    parameter real SAT_PRE_ABOVE = 0.0 / 0.0,
+    parameter real SAT_PRE_BELOW = 0.0 / 0.0,
+    parameter real SAT_OUT_LOW = 0.0 / 0.0,
+    parameter real SAT_OUT_HIGH = 0.0 / 0.0
 ) (
     input  real  inp,
     input  real  inn,
@@ -118,7 +131,9 @@ module lecbio_frontend #(
     input  real  vctrl,
     input  logic gain1,
     input  logic gain0,
-    output real  out
+    input  logic restore,
+    output real  out,
+    output logic sat
 );
 
     localparam real PI = 3.14159265358979;
@@ -140,6 +155,10 @@ module lecbio_frontend #(
     real tune_n, tune_p, tune_2, i_n, g_n, i_p, g_p, i_2, g_2_slope;
     real c_eff_n, c_eff_2;
     logic pre_clipped, out_clipped;
+
+    // restore phases: time since RESTORE fell, and whether each stage is still held
+    real since_release;
+    logic hold_pre, hold_stage2;
 
     // one of four values by gain code, NaN for a code that is not 0 or 1
     function automatic real by_code(input real at_00, input real at_01, input real at_10, input real at_11);
@@ -240,6 +259,9 @@ module lecbio_frontend #(
         v_out = v_out0;
         pre_clipped = 1'b0;
         out_clipped = 1'b0;
+        since_release = RELEASE_1 + RELEASE_2;
+        hold_pre = 1'b0;
+        hold_stage2 = 1'b0;
         update_nodes();
         forever begin
             #(STEP_PS);
@@ -248,6 +270,14 @@ module lecbio_frontend #(
     end
 
     task automatic advance;
+        // restore phases from RESTORE, the preamp released first
+        if (restore)
+            since_release = 0.0;
+        else
+            since_release = since_release + DT;
+        hold_pre = restore || since_release < RELEASE_1;
+        hold_stage2 = restore || since_release < RELEASE_1 + RELEASE_2;
+
         // preamp transconductance in the selected mode, stage 2 at the present code
         select_code();
         gm = mode ? GM_HIGH : GM_LOW;
@@ -290,9 +320,25 @@ module lecbio_frontend #(
         q_n = q_n - DT * i_n / (1.0 + DT * g_n / c_eff_n);
         q_p = q_p - DT * i_p / (1.0 + DT * g_p / C_SP);
         q_2 = q_2 - DT * i_2 / (1.0 + DT * g_2_slope / c_eff_2);
+
+        // a held stage sits at rest: the input nodes on their rest levels and C_f discharged,
+        // and stage 2's summing node on its rest level with OUT there
+        if (hold_pre) begin
+            q_n = -C_IN * inp;
+            q_p = -C_IN * inn;
+            v_pre = V_PRE0;
+        end
+        if (hold_stage2) begin
+            v_out = v_out0;
+            q_2 = -c_in2 * (v_pre - V_PRE0);
+        end
         update_nodes();
     endtask
 
     assign out = v_out;
+
+    // saturation flag, the OR of the two windows
+    assign sat = v_pre > V_PRE0 + SAT_PRE_ABOVE || v_pre < V_PRE0 - SAT_PRE_BELOW
+                 || v_out < SAT_OUT_LOW || v_out > SAT_OUT_HIGH;
 
 endmodule

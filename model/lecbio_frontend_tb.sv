@@ -134,6 +134,7 @@ module lecbio_frontend_tb;
         mode = 1'b0;
         gain1 = 1'b0;
         gain0 = 1'b1;
+        restore = 1'b0;
         // pick the checks, the high-pass corner being compiled with a longer step
         if (!$value$plusargs("check=%s", which) || (which != "band" && which != "highpass")) begin
             $display("lecbio_frontend_tb: error: give +check=band or +check=highpass");
@@ -185,6 +186,19 @@ module lecbio_frontend_tb;
             check("OUT highest level", highest, dut.V_OUT_MAX, 1.0e-3, "V");
             check("OUT past its lower limit", lowest < dut.V_OUT_MIN ? dut.V_OUT_MIN - lowest : 0.0, 0.0, 0.0, "V");
             check("OUT past its upper limit", highest > dut.V_OUT_MAX ? highest - dut.V_OUT_MAX : 0.0, 0.0, 0.0, "V");
+
+            // a 300 mV electrode step saturates the preamp and raises SAT; a 10 ms restore then
+            // brings OUT back to its rest level once both stages are released, and SAT falls
+            inp = 0.0;
+            inn = 0.3;
+            repeat ($rtoi(0.05 / DT)) #(STEP_PS);
+            check("SAT with the preamp saturated", sat ? 1.0 : 0.0, 1.0, 0.0, "");
+            restore = 1'b1;
+            repeat ($rtoi(0.01 / DT)) #(STEP_PS);
+            restore = 1'b0;
+            repeat ($rtoi((dut.RELEASE_1 + dut.RELEASE_2 + 1.0e-3) / DT)) #(STEP_PS);
+            check("OUT after a restore", out, dut.V_OUT0_01, 1.0e-3, "V");
+            check("SAT after a restore", sat ? 1.0 : 0.0, 0.0, 0.0, "");
         end else begin
             // gain at the high-pass corner of the equations, low mode, every code
             mode = 1'b0;

@@ -107,11 +107,17 @@ module record_tb;
     // run the electrode step
     // The inputs rest and INN steps by +step volts at 10 ms over 1 ms. The preamp has left
     // saturation once its output is a quarter of its swing back from either limit, and the run
-    // ends once OUT is back within 1 mV of its level before the step, or at +limit seconds.
+    // ends once OUT is back within +band volts (1 mV unless given) of its level before the step,
+    // or at +limit seconds. With +restore=1, RESTORE is high from 200 to 210 ms after the step.
     task automatic run_step;
         real report_times [0:7];
-        real baseline, upper, lower, left, back;
-        integer report;
+        real baseline, upper, lower, left, back, band, sat_delay;
+        integer report, with_restore;
+        if (!$value$plusargs("band=%f", band))
+            band = 1.0e-3;
+        if (!$value$plusargs("restore=%d", with_restore))
+            with_restore = 0;
+        sat_delay = -1.0;
         report_times[0] = 1.0;
         report_times[1] = 2.0;
         report_times[2] = 5.0;
@@ -133,6 +139,9 @@ module record_tb;
         forever begin
             t = $realtime * 1.0e-12;
             inn = t < 10.0e-3 ? 0.0 : (t < 11.0e-3 ? step * (t - 10.0e-3) / 1.0e-3 : step);
+            restore = with_restore != 0 && t >= 210.0e-3 && t < 220.0e-3;
+            if (sat_delay < 0.0 && sat)
+                sat_delay = t - 10.0e-3;
             if (out != out)
                 give_up($sformatf("OUT is not a number at %g s", t));
 
@@ -145,7 +154,7 @@ module record_tb;
             // preamp out of saturation, then OUT back at its level
             if (left < 0.0 && t > 20.0e-3 && dut.v_pre < upper && dut.v_pre > lower)
                 left = t - 10.0e-3;
-            if (left >= 0.0 && back < 0.0 && (out - baseline < 1.0e-3 && baseline - out < 1.0e-3)) begin
+            if (left >= 0.0 && back < 0.0 && !restore && (out - baseline < band && baseline - out < band)) begin
                 back = t - 10.0e-3;
                 break;
             end
@@ -154,8 +163,9 @@ module record_tb;
             #(STEP_PS);
         end
         $display("saturation_left_s %.3f", left);
-        $display("recovery_s %.3f", back);
+        $display("recovery_s %.4f", back);
         $display("record_s %.3f", limit);
+        $display("sat_delay_s %.6f", sat_delay);
     endtask
 
     initial begin
@@ -166,6 +176,7 @@ module record_tb;
         // tie gain code 01, as the sign-off's fixture does
         gain1 = 1'b0;
         gain0 = 1'b1;
+        restore = 1'b0;
         if (!$value$plusargs("record=%s", record) || !$value$plusargs("mode=%d", mode_value))
             give_up("give +record=ecg|step and +mode=0|1");
         mode = mode_value[0];

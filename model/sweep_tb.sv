@@ -23,6 +23,7 @@ module sweep_tb;
             $finish(1);
         end
         mode = mode_value[0];
+        restore = 1'b0;
 
         // gain code as its two pin levels
         if (code == "00" || code == "01" || code == "10" || code == "11") begin

@@ -98,11 +98,33 @@ set stage2 [run_deck stage2_ac benches/model/stage2_ac.sp $stage2_includes [list
 set pairs [run_deck pairs benches/model/pairs.sp $stage2_includes]
 set stage2_pairs [run_deck pairs_stage2 benches/model/pairs_stage2.sp $stage2_includes]
 
+set phases [run_deck restore_phases benches/model/restore_phases.sp {}]
+set windows [run_deck satdet benches/model/satdet.sp {}]
+
 # fit the parameters
 if {[catch {model_fit::parameters $core $stage2 $pairs $stage2_pairs} fitted]} {
     fail $fitted
 }
 lassign $fitted parameters fit_errors
+
+# restore release delays and SAT thresholds, read as the blocks give them
+foreach {name figure source low high} {
+    RELEASE_1 release_1_s restore_phases 1e-4 1e-1
+    RELEASE_2 release_2_s restore_phases 1e-4 1e-1
+    SAT_PRE_ABOVE sat_pre_above_v satdet 0.05 0.6
+    SAT_PRE_BELOW sat_pre_below_v satdet 0.05 0.6
+    SAT_OUT_LOW sat_out_low_v satdet 0.0 0.5
+    SAT_OUT_HIGH sat_out_high_v satdet 0.5 1.5
+} {
+    set figures [expr {$source eq "satdet" ? $windows : $phases}]
+    if {[catch {model_fit::figure $figures $figure $source} value]} {
+        fail $value
+    }
+    if {[catch {model_fit::require $name $value $low $high} message]} {
+        fail $message
+    }
+    dict set parameters $name $value
+}
 set title "Model parameters at $corner, written by scripts/model_bench.tcl from block simulations"
 set params [file join $folder params.svh]
 write_file $params [model_fit::macro $parameters $title]
@@ -239,6 +261,12 @@ foreach polarity {positive negative} volts {0.3 -0.3} {
                              [list +record=step +mode=1 +step=$volts +limit=7200]]
 }
 
+# electrode steps with a restore 200 ms after them, both signs, recovery within 20 mV
+foreach polarity {positive negative} volts {0.3 -0.3} {
+    set restore_record($polarity) [run_record $step_program restore_$polarity \
+                             [list +record=step +mode=1 +step=$volts +limit=60 +restore=1 +band=0.02]]
+}
+
 # the positive step on transistors, until the preamp leaves saturation
 set level [expr {[dict get $parameters V_PRE0] + 0.75 * ([dict get $parameters V_PRE_MAX] - [dict get $parameters V_PRE0])}]
 set node_capacitance [expr {[dict get $parameters C_SP] * (1.0 - pow([dict get $parameters KAPPA], 2))}]
@@ -298,6 +326,20 @@ foreach polarity {positive negative} {
     if {$left >= 0} {
         puts "step_${polarity}_saturation_model_s = [format %.1f $left]"
     }
+}
+foreach polarity {positive negative} {
+    set recovery [lindex [dict get $restore_record($polarity) recovery_s] 0]
+    if {$recovery < 0} {
+        fail "the model's OUT is not back within 20 mV 60 s after the $polarity step with a restore"
+    }
+    puts "restore_${polarity}_recovery_model_s = [format %.4f $recovery]"
+    puts "restore_${polarity}_sat_delay_model_ms = [format %.3f [expr {[lindex [dict get $restore_record($polarity) sat_delay_s] 0] * 1e3}]]"
+}
+foreach name {RELEASE_1 RELEASE_2} {
+    puts "[string tolower $name]_ms = [format %.4g [expr {[dict get $parameters $name] * 1e3}]]"
+}
+foreach name {SAT_PRE_ABOVE SAT_PRE_BELOW SAT_OUT_LOW SAT_OUT_HIGH} {
+    puts "[string tolower $name]_mv = [format %.4g [expr {[dict get $parameters $name] * 1e3}]]"
 }
 puts "step_saturation_transistor_s = [format %.1f [model_fit::figure $transistor_step saturation_left_s step]]"
 puts "step_current_points = [dict get $currents points]"

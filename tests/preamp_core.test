@@ -35,11 +35,20 @@ test core-units "each input array has exactly 100 units" -body {
     list [count_lines $text {^XCinn\d+ INP NM cap_cmim}] [count_lines $text {^XCinp\d+ INN NP cap_cmim}]
 } -result {100 100}
 
-test core-feedback "one feedback unit on each side, the inverting one from FB" -body {
+test core-feedback "one feedback unit on each side, the inverting one from its switched plate" -body {
     set text [read_file [file join $scratch core.sp]]
-    list [count_lines $text {^XCfn FB NM cap_cmim}] [count_lines $text {^XCfp VSS NP cap_cmim}] \
+    list [count_lines $text {^XCfn PF NM cap_cmim}] [count_lines $text {^XCfp VSS NP cap_cmim}] \
         [count_lines $text {^XCf}]
 } -result {1 1 2}
+
+test core-restore-switches "S1 and S2 are the same HV gate on NM and NP" -body {
+    set text [read_file [file join $scratch core.sp]]
+    list [count_lines $text {^XS1N NM RS VREF VSS sg13_hv_nmos w=0.3u l=0.45u$}] \
+        [count_lines $text {^XS2N NP RS VREF VSS sg13_hv_nmos w=0.3u l=0.45u$}] \
+        [count_lines $text {^XS1P NM RSB VREF VREF sg13_hv_pmos w=1u l=0.4u$}] \
+        [count_lines $text {^XS2P NP RSB VREF VREF sg13_hv_pmos w=1u l=0.4u$}] \
+        [count_lines $text {^X\S+ (NM|NP) \S+ \S+ \S+ sg13_lv}]
+} -result {1 1 1 1 0}
 
 test core-units-distinct "every unit is a separate instance" -body {
     set text [read_file [file join $scratch core.sp]]

@@ -17,7 +17,7 @@ VIN src 0 dc {vdd/2} ac 1
 RSRC src in 1k
 
 * block and ADC load
-XS2 vdd 0 in out out vcm vg2 ib 0 vdd lecbio_stage2
+XS2 vdd 0 in out out vcm vg2 ib 0 vdd 0 vdd 0 vdd lecbio_stage2
 XCL out 0 cap_cmim w=51.6u l=51.6u
 
 * solver settings

@@ -19,7 +19,7 @@ XCP1 in 0 cap_cmim w=51.6u l=51.6u
 XCP2 in 0 cap_cmim w=51.6u l=51.6u
 
 * block with its feedback return opened by a probe, and the ADC load
-XS2 vdd 0 in out fb vcm vg2 ib 0 vdd lecbio_stage2
+XS2 vdd 0 in out fb vcm vg2 ib 0 vdd 0 vdd 0 vdd lecbio_stage2
 XCL out 0 cap_cmim w=51.6u l=51.6u
 
 * probes for Tian's method, a voltage and a current injection at the return

@@ -18,7 +18,7 @@ Vp inp 0 dc 0 ac 0
 Vn inn 0 dc 0 ac 0
 
 * core, FB and OUT apart for ac and joined for the operating point
-Xcore vdd 0 inp inn out fb vref vg1 mode_buf mode_inv vtail vcasn vcasp lecbio_preamp_core
+Xcore vdd 0 inp inn out fb vref vg1 mode_buf mode_inv vtail vcasn vcasp 0 vdd 0 vdd lecbio_preamp_core
 Lbreak out fb 1e12
 Cfb fb fb_drive 1
 Vfb fb_drive 0 dc 0 ac 0

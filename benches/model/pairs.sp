@@ -16,7 +16,7 @@ XLib2 ib2 ib2 vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=2
 * drawn core, its two input nodes and FB held by sources
 Vp inp 0 dc 0
 Vn inn 0 dc 0
-Xcore vdd 0 inp inn vpre fb vref vg1 mode_buf mode_inv vtail vcasn vcasp lecbio_preamp_core
+Xcore vdd 0 inp inn vpre fb vref vg1 mode_buf mode_inv vtail vcasn vcasp 0 vdd 0 vdd lecbio_preamp_core
 Vfb fb vref dc 0
 Vnm xcore.nm vref dc 0
 Vnp xcore.np vref dc 0

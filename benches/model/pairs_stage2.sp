@@ -12,7 +12,7 @@ Xprbias vdd 0 vctrl vref vcm ipr gain1 gain0 vg1 vg2 lecbio_prbias
 
 * second stage, its summing node and FB held by sources
 Vin2 in2 vref dc 0
-Xs2 vdd 0 in2 out fb2 vcm vg2 ib2 gain1 gain0 lecbio_stage2
+Xs2 vdd 0 in2 out fb2 vcm vg2 ib2 gain1 gain0 0 vdd 0 vdd lecbio_stage2
 Vfb2 fb2 vcm dc 0
 Vinv xs2.inv vcm dc 0
 XCadc out 0 cap_cmim w=51.6u l=51.6u

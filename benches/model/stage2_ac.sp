@@ -15,7 +15,7 @@ Vpre vpre vref dc 0 ac 0
 
 * second stage, its loop closed at ac by a follower that can be turned off
 * Vfbd drives FB on its own once the follower is off.
-Xs2 vdd 0 vpre out fb vcm vg2 ib2 gain1 gain0 lecbio_stage2
+Xs2 vdd 0 vpre out fb vcm vg2 ib2 gain1 gain0 0 vdd 0 vdd lecbio_stage2
 Lbreak out fb 1e12
 Cfb fb fb_drive 1
 Efb fb_drive fb_source out 0 1

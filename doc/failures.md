@@ -113,3 +113,24 @@ At fast_hot the code_change bench read OUT's jump from 01 to 11 as 32.05 mV, pas
 
 ## Pad capacitance on IREF stopped the transient
 A 1 pF capacitor from IREF to VSS in benches/fixture.sp, for the pad and bench wiring, stopped the tran bench at slow_cold on too small a timestep with trouble at node iref (.ci/run on a fresh clone at commit 2657746), while it changed nothing in the small-signal benches. IREF is the gate of a diode stack fed with 100 nA; why the capacitor there stops the step was not traced further. The fixture has no capacitor on IREF again, and the tran bench runs at every corner (signoff run at commit a2406e2).
+
+## Thin-oxide gate on the preamp output
+The first window comparator of lecbio_satdet compared VPRE with VREF through a thin-oxide PMOS of 20 um2 with its gate on VPRE. Its tunnelling current loads the preamp output, whose output resistance in low mode is some GOhm: the whole front end's low-mode gain fell from 51.93 to 51.52 dB at tt, 70 C, 1.32 V (a run of the ac bench's netlist with the satdet's gate moved to VREF read 51.93 dB), and the thin-oxide gate current is about 14 times larger at fast_hot. Only thick-oxide gates now touch VPRE: the high window compares VPRE with a level Y1 = VREF + VSG(thick) - VSG(thin) made on a driven node (benches/blocks/satdet.toml).
+
+## Restore switch too slow at slow_cold
+With a minimum PMOS (0.3 um) beside the minimum NMOS, S1 measured 65.4 MOhm at slow_cold, 0 C, 1.08 V, against the front end architecture's 58 MOhm (`signoff sim benches/blocks/switches.toml restore_switch --corner slow_cold --at vdd=1.08 --at temp=0,70`). The PMOS, whose well sits on VREF and which therefore leaks nothing into the node, is now 1 um wide: 53.2 MOhm, and the node's leakage at fast_hot is still the NMOS's 0.79 fA.
+
+## Drawn restore switches failed DRC
+The first drawing of S1, S2 and the plate switch failed the kit's Metal1 space rule (M1.b, 48 places) and Metal2 minimum area (M2.d, 16 places). With gates of 0.4 to 0.6 um the generator's gate contact pad comes within 0.12 um of a pin jog that starts on the gate's side of the contact, and the gate contacts of short devices carry less than 0.144 um2 of Metal2. The jogs of these devices now start on the outer half of the pin, and both gate contacts get a Metal2 pad of 0.16 um2 (`make layout` and `signoff run signoff/lecbio_preamp_core.toml`).
+
+## Plate switch row over the area budget
+The first plate switch row, placed above the FB line, made the core 226.2 by 265.4 um, 60031 um2, past the front end architecture's 0.06 mm2. The row now starts just above the PMOS mirror, which gives 226.2 by 261.2 um.
+
+## Long reference stacks stopped the operating point
+The first lecbio_restore made its 0.42 nA ramp currents from 24 reference units in series on IREF. In the whole front end the operating point at tt, 0 C, 1.08 V then ended in gmin and source stepping failures and ngspice's transient fallback, and with the 24-unit stacks shortened to four it settled at once (runs of the ac bench's netlist with lecbio_restore connected). The ramps and the plate delays now take their currents from one four-unit copy through PMOS and NMOS mirrors, each sink a single device, and no switch isolates a sink from its ramp node.
+
+## Plate charge moves VCM
+In a restore every C_f2 unit's plate moves from OUT to VCM, and a unit in use carries its share of OUT's distance from VCM onto VCM: up to 8 pF at 0.5 V after an electrode step. VCM is a divider of two diode stacks carrying a few nA, so that charge moves it by far more than the pulse can restore, and with it the gate bias of lecbio_prbias and the rest level that S3 and S4 clamp to. A transient of the front end at tt with ideal phase sources on stage 2 (both plates and S3, S4) stopped on too small a timestep at the plates' edge, and the same run with a 100 pF capacitor added on VCM ran through; with S3 and S4 alone switched it ran without the capacitor. The preamp's plate does the same to VREF on a smaller scale (200 fF). The fix, a reference for the plates that can take the charge, is not built; signoff/pending lists it.
+
+## Restore path left out of the front end
+With lecbio_restore and lecbio_satdet connected in lecbio_frontend (RESTORE and SAT as pins), the transients of the whole front end that cross a large event stopped in ngspice on too small a timestep, mostly with trouble reported at node iref: the model bench's electrode step stopped at the step's first 0.1 ms piece at all three corners (10.09 to 10.12 ms), which voids the model rows; benches for the restore rows stopped at the RESTORE edge or at the step, the power-up bench 0.55 ms into the supply ramp, and a SAT-delay bench at the step (`signoff sim` on the working tree with both blocks connected, not committed). Runs of these netlists at tt changed outcome with changes elsewhere that have no bearing on the event (a 100 fF capacitor on a mirror gate, removing one comparator, a wider sink), so no single cause was found. Recorded attempts at tt, each a 20 ms run: RESTORE edges of 1 us, of 100 us and of twenty 50 ns pieces; gear, trapezoidal and first-order integration; a maximum step from 2 ms to 20 us; itl4 of 100 to 1000; KLU; pivrel 0.1 and pivtol 1e-20; rshunt 1e14 and 1e16; abstol 1e-14 with chgtol 1e-16; gmin 1e-15 and 1e-12; reltol 3e-3 and 1e-2; 1 kOhm in series with each phase line; a thick-oxide input buffer; the reference taken from the tail gate instead of IREF; capacitors on VCM and VREF. With neither block connected and the restore switches held, the first 50 ms of the model bench's step ran past the edge at tt, while lecbio_satdet alone connected stopped it there. With both blocks connected the operating points also took about four times longer (the cmrr bench at slow_cold took 9.6 minutes for 30 samples on two cores). The front end therefore holds the restore switches of the core and of stage 2 in their resting state, and lecbio_restore and lecbio_satdet stand as blocks with their own benches; signoff/pending lists the rows of the restore path.
