@@ -8,10 +8,11 @@
 // (zeros far above the band), the preamp's slew limit, common-mode and supply rejection, and a
 // supply or temperature dependence other than the corner's own fit. It takes the gain code as
 // static: a change of code takes effect at the next step, without the charge that the switched
-// feedback units carry over. While RESTORE is high it holds each node at its rest level; when
-// RESTORE falls it releases the preamp after RELEASE_1 and stage 2 a further RELEASE_2 later,
-// with no charge injection and no drift of the input nodes towards their own equilibria. SAT
-// compares the preamp output and OUT with the comparators' fitted thresholds, with no delay.
+// feedback units carry over. While RESTORE is high it holds both preamp input nodes on NP's rest
+// level and stage 2 at rest; when RESTORE falls it releases the preamp after RELEASE_1 and stage 2
+// a further RELEASE_2 later, with no charge injection, after which NM drifts back to its own rest
+// level through its pair. SAT compares the preamp output and OUT with the comparators' fitted
+// thresholds, with no delay.
 module lecbio_frontend #(
     // integration step, s
     parameter real DT = 10.0e-6,
@@ -321,11 +322,12 @@ module lecbio_frontend #(
         q_p = q_p - DT * i_p / (1.0 + DT * g_p / C_SP);
         q_2 = q_2 - DT * i_2 / (1.0 + DT * g_2_slope / c_eff_2);
 
-        // a held stage sits at rest: the input nodes on their rest levels and C_f discharged,
-        // and stage 2's summing node on its rest level with OUT there
+        // a held preamp has both input nodes on one level, as S1 and S2 tie them to VREF: NP on its
+        // rest level and NM with it, so that the preamp is balanced with C_f discharged; stage 2
+        // holds its summing node on its rest level with OUT there
         if (hold_pre) begin
-            q_n = -C_IN * inp;
             q_p = -C_IN * inn;
+            q_n = (V_NP0 - V_NM0) * (1.0 - KAPPA * KAPPA) * C_SN - C_IN * inp;
             v_pre = V_PRE0;
         end
         if (hold_stage2) begin

@@ -17,6 +17,8 @@ lecbio is a capacitively coupled biopotential front end for an ECG patch sensor 
 
 INP drives the inverting input of the preamp, so OUT rises with INP less INN through the two inverting stages.
 
+The fast-restore path is built as blocks and not connected yet. The drawn core holds the restore switches of its input nodes and the plate switch of its inverting feedback unit, stage 2 holds its own restore switches and plate gating, and lecbio_restore (release phases from RESTORE) and lecbio_satdet (the SAT window comparators) pass their own benches in benches/blocks/. lecbio_frontend holds every restore switch open and has no RESTORE or SAT pin, because with either block connected the whole front end's transients stopped in ngspice (doc/failures.md); doc/runs/restore.md records the blocks, and signoff/pending lists the rows of the path.
+
 doc/datasheet.md is the datasheet for a chip team that integrates the IP, with its pins, operating conditions, electrical characteristics, recovery figures, real-number model and plots.
 
 ## Results
@@ -51,7 +53,7 @@ Every figure below is the worst over the tt, slow_cold and fast_hot corners, and
 
 The same run prints two recorded figures that have no row. The supply rejection at 50 Hz (psrr_db in the ac bench) lies between 64.6 and 77.2 dB at code 01 (psrr_00_db to psrr_11_db of the gain_codes bench give the other codes), and OUT's DC level in the electrode transient (out_vcm_mv in the tran bench) lies between -1.2 and 12.4 mV from VCM. With gmin lowered from 1e-16 to 1e-19 S the high-pass corner (fhp_lowgmin_hz) agrees with fhp_hz within 0.13 % in every ac run. doc/runs/devices_in_range.md compares every row with the runs before the devices came into the model's range and before the core was drawn. The rows that are missed or not built are listed, with their reasons, in signoff/pending, which CI prints.
 
-The sign-off also applies four planted faults, each a patch under tests/faults/ that it applies to a copy and that says it is a deliberate test bug, and checks that the named row fails: doubled_stage2_feedback (the 1 pF feedback unit that is in use at every code written as two, row function_tt), tail_replica_short (the tail replica of lecbio_bias drawn as one device where the tail it copies is a stack of two, row fh_high), swapped_unit_enable (the switches of one C_f2 unit driven by another unit's enable lines, row gain_10_low) and, in the core's own configuration, feedback_plate_on_input (FB shorted to INP in the drawn core, check lvs). The run at commit a2406e2 caught all four.
+The sign-off also applies four planted faults, each a patch under tests/faults/ that it applies to a copy and that says it is a deliberate test bug, and checks that the named row fails: doubled_stage2_feedback (the 1 pF feedback unit that is in use at every code written as two, row function_tt), tail_replica_short (the tail replica of lecbio_bias drawn as one device where the tail it copies is a stack of two, row fh_high), swapped_unit_enable (the switches of one C_f2 unit driven by another unit's enable lines, row gain_10_low) and, in the core's own configuration, feedback_plate_on_input (the switched plate of the inverting feedback unit shorted to INP in the drawn core, check lvs). The run at commit a2406e2 caught all four.
 
 ## Ports
 
@@ -100,7 +102,7 @@ The front end has no clocked logic. MODE is a static pin decoded by a transistor
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block. spice/lecbio_preamp_core.sp is typed out by scripts/preamp_core.tcl, which holds its hand-written connections and its 202 capacitor units |
+| spice/ | one hand-written subcircuit a block, lecbio_restore and lecbio_satdet among them though lecbio_frontend does not connect them yet. spice/lecbio_preamp_core.sp is typed out by scripts/preamp_core.tcl, which holds its hand-written connections and its 202 capacitor units |
 | layout/ | the Magic script that draws the preamp core from the kit's device generators |
 | benches/ | the ngspice decks of the sign-off, their shared fixture and settle steps, benches/model/ with the block decks of the model's fit and its step transient, benches/crossings.toml, benches/blocks/ with each block's own benches and configurations, and benches/datasheet/ with the curves of the datasheet |
 | scripts/ | the core netlist writer, the finger merge and node balance of the extraction, the kit rule margins, the model range check, the layout picture, the model's fit and bench, the synthetic ECG writer, and the datasheet's curve files, plots and table |

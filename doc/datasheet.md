@@ -115,17 +115,24 @@ The minimum and maximum are taken over the three corners and, where the row has 
 
 ## Power-up and electrode steps
 
-After power-up and after every electrode step, the two input nodes settle through the pseudo-resistors alone. The IP has no fast-settling path, so it does not meet a power-up settling time, and signoff/pending lists that part as not built.
+After power-up and after every electrode step, the two input nodes settle through the pseudo-resistors alone. The fast-restore path of the front end architecture is built as blocks but not connected yet, so the IP has no RESTORE or SAT pin, and signoff/pending lists the restore, power-up and SAT rows:
 
-The model's step record gives the recovery from a 300 mV step on INN in high mode, as the time until OUT is back within 1 mV of its level before the step (`make model` at commit c551eea, model fitted on the extracted core, gain code 01):
+- The preamp core holds the restore switches S1 and S2 of its input nodes, drawn as mirror images beside NM and NP, and the plate switch of its inverting feedback unit. Stage 2 holds S3 and S4 on INV and NINP and moves every feedback unit's plate to VCM in a restore. lecbio_frontend holds all of them open.
+- lecbio_restore makes the four release phases from RESTORE: the preamp is released 2.07 to 2.16 ms after RESTORE falls and stage 2 a further 2.07 to 2.16 ms later, each stage's plates 21 to 23 us after its switches open, at every corner and temperature, from 4 to 7 nA idle (benches/blocks/restore.toml, schematic).
+- S1 measures at most 53.2 MOhm on at 1.08 V and leaks at most 0.79 fA when off at fast_hot, and two copies of it inject within 0.056 fC of each other over 30 mismatch samples at every corner (benches/blocks/switches.toml, schematic).
+- lecbio_satdet raises SAT while the preamp output lies outside its window about VREF or OUT comes near a rail (benches/blocks/satdet.toml, schematic; doc/runs/restore.md gives its thresholds).
 
-| Corner | Step of +300 mV | Step of -300 mV |
-|---|---|---|
-| tt | 202 s | 3004 s |
-| slow_cold | 305 s | 3403 s |
-| fast_hot | 66 s | 777 s |
+Connected in the front end, these blocks stopped ngspice's transients of the whole front end at electrode steps and at the RESTORE edge (doc/failures.md), and their charge on VCM at a restore needs a stiffer plate reference first. When the path is connected, the chip's controller is to hold RESTORE high for 10 ms after its own power-on reset, and again once SAT has stayed high for 200 ms.
 
-A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the recovery takes 13 to 57 minutes. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 137 s at tt, 144 s at slow_cold and 28 s at fast_hot. A transistor transient of the negative step does not run past the edge in ngspice, so its figure comes from the model alone.
+The model's step record gives the recovery from a 300 mV step on INN in high mode, as the time until OUT is back within 1 mV of its level before the step without a restore, and within 20 mV with a 10 ms restore 200 ms after the step (model/record_tb.sv at a 5 ms step, with the parameters that `make model` fitted on the tree of commit 97c26e4 on the extracted core and on the blocks of the restore path, gain code 01; model):
+
+| Corner | +300 mV, no restore | -300 mV, no restore | +300 mV, restore | -300 mV, restore |
+|---|---|---|---|---|
+| tt | 157 s | 2367 s | 0.21 s | 0.21 s |
+| slow_cold | 255 s | 2786 s | 0.21 s | 0.21 s |
+| fast_hot | 34 s | 245 s | 0.21 s | 0.21 s |
+
+A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the recovery takes 4 to 46 minutes. With a restore the model holds both input nodes on one level and stage 2 at rest and releases them in order, so OUT is back as the second stage is released; it leaves out the switches' charge injection. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 143 s at tt, 145 s at slow_cold and 24 s at fast_hot (`make model` on the tree of commit 97c26e4, extracted core). A transistor transient of the negative step does not run past the edge in ngspice, so its figure comes from the model alone.
 
 ## The model
 

@@ -133,4 +133,4 @@ The first lecbio_restore made its 0.42 nA ramp currents from 24 reference units 
 In a restore every C_f2 unit's plate moves from OUT to VCM, and a unit in use carries its share of OUT's distance from VCM onto VCM: up to 8 pF at 0.5 V after an electrode step. VCM is a divider of two diode stacks carrying a few nA, so that charge moves it by far more than the pulse can restore, and with it the gate bias of lecbio_prbias and the rest level that S3 and S4 clamp to. A transient of the front end at tt with ideal phase sources on stage 2 (both plates and S3, S4) stopped on too small a timestep at the plates' edge, and the same run with a 100 pF capacitor added on VCM ran through; with S3 and S4 alone switched it ran without the capacitor. The preamp's plate does the same to VREF on a smaller scale (200 fF). The fix, a reference for the plates that can take the charge, is not built; signoff/pending lists it.
 
 ## Restore path left out of the front end
-With lecbio_restore and lecbio_satdet connected in lecbio_frontend (RESTORE and SAT as pins), the transients of the whole front end that cross a large event stopped in ngspice on too small a timestep, mostly with trouble reported at node iref: the model bench's electrode step stopped at the step's first 0.1 ms piece at all three corners (10.09 to 10.12 ms), which voids the model rows; benches for the restore rows stopped at the RESTORE edge or at the step, the power-up bench 0.55 ms into the supply ramp, and a SAT-delay bench at the step (`signoff sim` on the working tree with both blocks connected, not committed). Runs of these netlists at tt changed outcome with changes elsewhere that have no bearing on the event (a 100 fF capacitor on a mirror gate, removing one comparator, a wider sink), so no single cause was found. Recorded attempts at tt, each a 20 ms run: RESTORE edges of 1 us, of 100 us and of twenty 50 ns pieces; gear, trapezoidal and first-order integration; a maximum step from 2 ms to 20 us; itl4 of 100 to 1000; KLU; pivrel 0.1 and pivtol 1e-20; rshunt 1e14 and 1e16; abstol 1e-14 with chgtol 1e-16; gmin 1e-15 and 1e-12; reltol 3e-3 and 1e-2; 1 kOhm in series with each phase line; a thick-oxide input buffer; the reference taken from the tail gate instead of IREF; capacitors on VCM and VREF. With neither block connected and the restore switches held, the first 50 ms of the model bench's step ran past the edge at tt, while lecbio_satdet alone connected stopped it there. With both blocks connected the operating points also took about four times longer (the cmrr bench at slow_cold took 9.6 minutes for 30 samples on two cores). The front end therefore holds the restore switches of the core and of stage 2 in their resting state, and lecbio_restore and lecbio_satdet stand as blocks with their own benches; signoff/pending lists the rows of the restore path.
+With lecbio_restore and lecbio_satdet connected in lecbio_frontend (RESTORE and SAT as pins), the transients of the whole front end that cross a large event stopped in ngspice on too small a timestep, mostly with trouble reported at node iref: the model bench's electrode step stopped at the step's first 0.1 ms piece at all three corners (10.09 to 10.12 ms), which voids the model rows; benches for the restore rows stopped at the RESTORE edge or at the step, the power-up bench 0.55 ms into the supply ramp, and a SAT-delay bench at the step (`signoff sim` on the working tree with both blocks connected, not committed). Runs of these netlists at tt changed outcome with changes elsewhere that have no bearing on the event (a 100 fF capacitor on a mirror gate, removing one comparator, a wider sink), so no single cause was found. Recorded attempts at tt, each a 20 ms run: RESTORE edges of 1 us, of 100 us and of twenty 50 ns pieces; gear, trapezoidal and first-order integration; a maximum step from 2 ms to 20 us; itl4 of 100 to 1000; KLU; pivrel 0.1 and pivtol 1e-20; rshunt 1e14 and 1e16; abstol 1e-14 with chgtol 1e-16; gmin 1e-15 and 1e-12; reltol 3e-3 and 1e-2; 1 kOhm in series with each phase line; a thick-oxide input buffer; the reference taken from the tail gate instead of IREF; capacitors on VCM and VREF. With neither block connected and the restore switches held, the first 50 ms of the model bench's step ran past the edge at tt, while lecbio_satdet alone connected stopped it there. With both blocks connected the operating points also took about four times longer (the cmrr bench at slow_cold took 9.6 minutes for 30 samples on two cores). The front end therefore holds the restore switches of the core and of stage 2 in their resting state, and lecbio_restore and lecbio_satdet stand as blocks with their own benches; signoff/pending lists the rows of the restore path. One later trial points at the cause: with every stack of four reference units in lecbio_satdet (its quarter sinks on IREF) replaced by a single device on a mirror diode fed from the satdet's own PMOS reference, the first 50 ms of the model bench's step ran past the edge at tt with lecbio_satdet connected and without a transient fallback (a run of that deck on the working tree, not committed). With that change and lecbio_satdet connected, a SAT-delay bench at tt then ran three of its four steps (SAT 0.09 to 0.12 ms after the step) and stopped at the fourth, the -300 mV step at code 11, on too small a timestep at node iref (a `signoff sim` run on a copy of the working tree, not committed), so the change is not taken.

@@ -1,6 +1,6 @@
 # Preamp core layout
 
-The preamp core (lecbio_preamp_core) is drawn by layout/lecbio_preamp_core.tcl in Magic from the kit's device generators. It holds the preamp OTA, both input capacitor arrays with their feedback units, the two pseudo-resistors and the level shift of the inverting feedback pair. The core measures 226.2 um by 255.8 um (57,871 um2, from `signoff run signoff/lecbio_preamp_core.toml`), inside the 0.06 mm2 that the front end architecture budgets.
+The preamp core (lecbio_preamp_core) is drawn by layout/lecbio_preamp_core.tcl in Magic from the kit's device generators. It holds the preamp OTA, both input capacitor arrays with their feedback units, the two pseudo-resistors, the level shift of the inverting feedback pair, the restore switches S1 and S2 of the input nodes and the plate switch of the inverting feedback unit. The core measures 226.2 um by 261.2 um (59,081 um2; `make layout` at commit 97c26e4 prints the two sides), inside the 0.06 mm2 that the front end architecture budgets.
 
 ![Drawn preamp core](layout.png)
 
@@ -21,11 +21,15 @@ Nothing drawn or extracted is committed. `make build`, and with it `make test`, 
 
 The capacitor array lies over the amplifier, with a Metal4 shield on VSS between the bottom plates and the devices. The shield is cut into one strip a row, because the kit needs slits in metal wider than 30 um. The array has 15 rows of 14 units of 11.5 um by 11.5 um. Each row holds units of one array only, so that its plates join on TopMetal1 and Metal5 without crossings, and the rows of C_in on INP and NM alternate with those of C_in on INN and NP. The centroids of the two arrays coincide vertically and lie 0.88 of a unit pitch apart horizontally. Both feedback units sit in the middle row. A ring of dummy units with both plates on VSS closes the array.
 
-The input pair is eight devices of 25 fingers of 10 um by 1.5 um, placed ABBA over BAAB in one NWell on TAIL. Each mirror unit is one device of fifteen (NMOS) or nine (PMOS) fingers whose inner contacts carry only their own Metal1, so it extracts as the series chain of the schematic. The units of matched groups are interleaved, with shorted dummy units at both ends. The two pseudo-resistors and their wells are mirror images about the pair's axis. Beside the descents of NM and NP, 10 um of width over the height of the input pair is kept free for a settling switch.
+The input pair is eight devices of 25 fingers of 10 um by 1.5 um, placed ABBA over BAAB in one NWell on TAIL. Each mirror unit is one device of fifteen (NMOS) or nine (PMOS) fingers whose inner contacts carry only their own Metal1, so it extracts as the series chain of the schematic. The units of matched groups are interleaved, with shorted dummy units at both ends. The two pseudo-resistors and their wells are mirror images about the pair's axis.
+
+## Restore switches
+
+S1 and S2, each a thick-oxide NMOS of 0.3 by 0.45 um over a thick-oxide PMOS of 1 by 0.4 um in its own NWell on VREF, sit beside the descents of NM and NP in the room kept there, as mirror images about the pair's axis: S2's devices are S1's turned sideways at the mirrored place, and every wire of S2 is S1's mirrored. Their gate and supply lines come down four rails at each edge (RSB, RS, VREF, VSS), which on the right are the ordinary rails and on the left their mirror images. The plate switch of the inverting feedback unit, two thin-oxide transmission gates of 0.3 by 0.6 um, sits in a row just above the PMOS mirror, where the unit's top plate (PF) comes down from the array on TopMetal2; its control lines RP and RPB and RS and RSB are trunks of the left spine and ports of the core. The short gates of these devices bring the generator's gate contact close to the pins, so their pin jogs start on the outer half of the pin and both gate contacts carry a Metal2 pad.
 
 ## Extraction and the merged netlist
 
-Magic extracts one device per finger, and with 100 instances a side beside the TOhm input nodes ngspice finds no operating point at rest (doc/failures.md). `make extract` therefore takes Magic's netlist from `signoff extract` and writes a copy in which scripts/merge_fingers.tcl joins the parallel fingers of each device into one instance with summed width and junction areas. Both configurations name that copy as the core's `extracted` netlist, and the sign-off matches it against the schematic and against the capacitance that Magic finds. The last `make extract` joined 716 fingers into 412 instances.
+Magic extracts one device per finger, and with 100 instances a side beside the TOhm input nodes ngspice finds no operating point at rest (doc/failures.md). `make extract` therefore takes Magic's netlist from `signoff extract` and writes a copy in which scripts/merge_fingers.tcl joins the parallel fingers of each device into one instance with summed width and junction areas. Both configurations name that copy as the core's `extracted` netlist, and the sign-off matches it against the schematic and against the capacitance that Magic finds. 
 
 ## Input node balance
 
@@ -33,11 +37,14 @@ The two high-impedance nodes set the CMRR through their capacitance imbalance, a
 
 | Figure | Value |
 |---|---|
-| NM total | 1974.6 fF |
-| NP total | 1975.5 fF |
-| Imbalance | 0.93 fF |
-| NM and NP to VSS (shield) | 1307 and 1319 fF |
+| NM total | 1978.9 fF |
+| NP total | 1979.5 fF |
+| Imbalance | 0.54 fF |
+| NM and NP to VSS (shield) | 1310 and 1321 fF |
 | NM to NP | 173 fF |
+| NM and NP to VREF, through S1 and S2 and their wiring | 1.86 and 2.06 fF |
+
+These figures come from `make extract` at commit 97c26e4, which joined 724 fingers into 420 instances.
 
 The shield adds about 1.3 pF to each input node, five times the plan's estimate of 0.26 pF without it. That raises the noise gain by about 9 %, which the noise and upper-corner rows on the extracted core include, and C_Lx was resized to centre the upper corner again.
 
@@ -58,4 +65,4 @@ The script counts spaces that the kit's deck passes. The deck flags an N+ area u
 
 ## Planted layout fault
 
-tests/faults/feedback_plate_on_input.patch joins the inverting feedback unit to its row on both plates, which shorts FB to INP. The sign-off's faults check applies it to a copy, rebuilds the layout with `make layout` and expects LVS to fail.
+tests/faults/feedback_plate_on_input.patch joins the inverting feedback unit to its row on both plates, which shorts its switched plate PF to INP. The sign-off's faults check applies it to a copy, rebuilds the layout with `make layout` and expects LVS to fail.

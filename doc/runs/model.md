@@ -8,13 +8,15 @@ model/lecbio_frontend.sv is the front end as equations in real-number SystemVeri
 | mode | logic in | 0 selects the 40 Hz band, 1 the 150 Hz band |
 | vctrl | real in | high-pass tuning voltage, 0 for the default |
 | gain1, gain0 | logic in | gain code, 00, 01, 10 and 11 for 6, 12, 18 and 24 dB in stage 2 |
+| restore | logic in | high holds both stages at rest; on its fall the preamp is released after RELEASE_1 and stage 2 a further RELEASE_2 later |
 | out | real out | OUT |
+| sat | logic out | high while the preamp output lies beyond SAT_PRE_ABOVE or SAT_PRE_BELOW from its rest level, or OUT below SAT_OUT_LOW or above SAT_OUT_HIGH |
 
-The model leaves out noise, mismatch, common-mode and supply rejection, the preamp's slew limit and the feedthrough zeros of C_f and C_in2. It takes the gain code as static. A change of code takes effect at the next step, without the charge that the switched feedback units carry over.
+The model leaves out noise, mismatch, common-mode and supply rejection, the preamp's slew limit and the feedthrough zeros of C_f and C_in2. It takes the gain code as static. A change of code takes effect at the next step, without the charge that the switched feedback units carry over. Its restore holds both input nodes on NP's rest level, as S1 and S2 tie them to VREF, so that after the release NM drifts back to its own rest level through its pair; it leaves out the switches' charge injection, and SAT has no delay. The transistor front end does not connect the restore path yet (doc/runs/restore.md), so the model's restore and SAT follow the blocks lecbio_restore and lecbio_satdet as built, and no transistor run of the whole front end checks them.
 
 ## The fit
 
-The sign-off bench `model` (signoff/lecbio.toml, command scripts/model_bench.tcl) fits the parameters at the corner that the sign-off gives it, from four block decks in benches/model/ that it runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The bias and gate bias are the schematics that lecbio_frontend uses. The whole front end's own corners and any nominal value are never used in the fit.
+The sign-off bench `model` (signoff/lecbio.toml, command scripts/model_bench.tcl) fits the parameters at the corner that the sign-off gives it, from six block decks in benches/model/ that it runs through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. The bias and gate bias are the schematics that lecbio_frontend uses. The whole front end's own corners and any nominal value are never used in the fit.
 
 | Deck | Block | Parameters |
 |---|---|---|
@@ -22,6 +24,8 @@ The sign-off bench `model` (signoff/lecbio.toml, command scripts/model_bench.tcl
 | stage2_ac.sp | lecbio_stage2 and the capacitors that lecbio_frontend puts on the preamp output and OUT, with the 4 pF ADC load, at each gain code, and at each code again with VCTRL at VDD | stage-2 gain and closed-loop pole, C_in2, its summing-node capacitance, the load on the preamp output, and the summing node's admittance from 1 mHz to 100 Hz |
 | pairs.sp | the core's two input nodes held 0.3 and 0.1 V either side of rest, FB moved 0.3 V with the node at rest, and VCTRL swept | each preamp pair's large-signal law, the shape of the tuning law, and the preamp's output limits |
 | pairs_stage2.sp | the stage-2 summing node held 0.3 and 0.1 V either side of rest and FB moved 0.3 V, at each gain code | the stage-2 pair's large-signal law at each code, and OUT's limits at code 01 |
+| restore_phases.sp | lecbio_restore with the bias block's reference diode, RESTORE pulsed for 10 ms | RELEASE_1 and RELEASE_2, from the falls of the phases PH1 and PH2 |
+| satdet.sp | lecbio_satdet with the bias block's VREF, the preamp output swept out from VREF either way and OUT towards each rail | the four SAT thresholds |
 
 Each pair follows I = I_S (exp(x / V_E) - exp(y / V_E)) / (1 + exp(y / V_E)) exp(K_R |x - y|) S(x - y), the law of two weak-inversion devices in series with the second one following the far end y. The feedback pairs are bootstrapped from their output end, and the pair of the non-inverting node returns to VREF (y = 0). The factor S(d) = 1 + (2 V_E G / I_S - 1) / cosh(d / V_E) gives the pair its conductance at rest G and fades into the large-signal law within a few V_E, so the fitted I_S, V_E and K_R hold at 0.3 V from rest. S is flat at rest, so a small signal sees G whatever its amplitude.
 
