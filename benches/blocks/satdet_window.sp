@@ -147,8 +147,10 @@ let swemv = max(max($swe1, $swe2), max($swe3, swe4))*1000
 echo "sweep_point_error_mv = $&swemv"
 
 * delays and edges
-* A 0.5 us step: at 1 us an edge now and then stopped the run with a time step too small.
-tran 0.5u 4.1m
+* Charge tolerance of fF at mV: with the default 1e-14 C an edge now and then stopped the run
+* with a time step too small.
+option chgtol=1e-18
+tran 1u 4.1m
 meas tran tr1 when v(sat)=$half rise=1 td=100u
 meas tran tf1 when v(sat)=$half fall=1 td=600u
 meas tran tr2 when v(sat)=$half rise=1 td=1100u

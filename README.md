@@ -23,37 +23,38 @@ doc/datasheet.md is the datasheet for a chip team that integrates the IP, with i
 
 ## Results
 
-Every figure below is the worst over the tt, slow_cold and fast_hot corners, and over 0 and 70 C and 1.08 and 1.32 V on each corner where the row has those conditions, at gain code 01 unless a code is named. They come from the sign-off runs that `make test` makes, `signoff run signoff/lecbio.toml` and `signoff run signoff/lecbio_preamp_core.toml`, run by .ci/run on a fresh clone at commit a2406e2. The preamp core is simulated from its extracted layout in every row, and the bias, gate-bias and second-stage blocks from their schematics with estimated wire loads. The noise rows are estimates from .noise.
+Every figure below is the worst over the tt, slow_cold and fast_hot corners, and over 0 and 70 C and 1.08 and 1.32 V on each corner where the row has those conditions, at gain code 01 unless a code is named. They come from the sign-off runs that `make test` makes, `signoff run signoff/lecbio.toml` and `signoff run signoff/lecbio_preamp_core.toml`, run by .ci/run on a fresh clone at commit c3cb2b4. The preamp core is simulated from its extracted layout in every row, and the bias, gate-bias and second-stage blocks from their schematics with estimated wire loads. The noise rows are estimates from .noise.
 
 | Figure | Specification | Worst | Where |
 |---|---|---|---|
-| Midband gain, low mode | 51 to 53 dB | 51.93 dB | fast_hot, 70 C, 1.32 V |
-| Midband gain, high mode | 51 to 53 dB | 52.00 dB | fast_hot, 70 C, 1.08 V |
-| Upper corner, low mode | 30 to 60 Hz | 34.8 to 53.0 Hz | slow_cold 70 C, fast_hot 0 C |
-| Upper corner, high mode | 150 to 300 Hz | 171.7 to 261.8 Hz | slow_cold 70 C, fast_hot 0 C |
-| High-pass corner at the default VCTRL | at most 0.5 Hz | 0.159 Hz | fast_hot, 70 C, 1.32 V |
+| Midband gain, low mode | 51 to 53 dB | 51.71 dB | fast_hot, 70 C, 1.32 V |
+| Midband gain, high mode | 51 to 53 dB | 51.98 dB | fast_hot, 70 C, 1.08 V |
+| Upper corner, low mode | 30 to 60 Hz | 34.8 to 53.8 Hz | slow_cold 70 C, fast_hot 0 C |
+| Upper corner, high mode | 150 to 300 Hz | 171.5 to 262.3 Hz | slow_cold 70 C, fast_hot 0 C |
+| High-pass corner at the default VCTRL | at most 0.5 Hz | 0.153 Hz | fast_hot, 70 C, 1.32 V |
 | Input-referred noise, 1 to 150 Hz, high mode, whole front end | at most 5 uVrms | 4.54 uVrms | slow_cold, 70 C, 1.08 V |
-| Input-referred noise, the core alone with its next stage as load | at most 5 uVrms | 4.32 uVrms | fast_hot, 70 C, 1.08 V |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 60 dB | 75.8 dB | fast_hot, sample 14 |
+| Input-referred noise, the core alone with its next stage as load | at most 5 uVrms | 4.33 uVrms | fast_hot, 70 C, 1.08 V |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 60 dB | 77.1 dB | fast_hot, sample 18 |
 | Supply power, high mode, IREF included | at most 2.5 uW | 1.02 uW | tt |
-| Gain on the electrode transient | 51 to 53 dB | 51.98 dB | fast_hot |
-| Phase margin, preamp loop, low and high mode | at least 60 deg | 90.4 deg | tt, 0 C, 1.32 V |
+| Gain on the electrode transient | 51 to 53 dB | 51.94 dB | fast_hot |
+| Phase margin, preamp loop, low and high mode | at least 60 deg | 90.5 deg | slow_cold, 0 C, 1.32 V |
 | Phase margin, second-stage loop into 4 pF, worst gain code | at least 60 deg | 67.0 deg | code 00, fast_hot, 70 C, 1.32 V |
-| DRC and LVS of the drawn core | zero errors, a match | both met | |
-| High-pass tuning ratio over the VCTRL range (stretch) | at least 10 | 18.2 | fast_hot |
-| Noise (stretch) | at most 3 uVrms | 3.67 uVrms at slow_cold, 4.52 at fast_hot | missed |
-| Gain at codes 00, 10 and 11 (own rows) | within 1 dB of 46, 58 and 64 dB | 45.93, 57.91 and 63.85 dB | fast_hot, 70 C |
-| Upper corners at codes 00, 10 and 11 (own rows) | the windows of code 01 | 34.6 to 53.1 Hz low, 160.1 to 264.2 Hz high | code 11 slow_cold 70 C, code 00 fast_hot 0 C |
-| High-pass corner at codes 00, 10 and 11 (own rows) | at most 0.5 Hz | 0.304 Hz | code 11, fast_hot, 70 C |
-| OUT's step at a gain-code change under a signal (own rows) | within 30 mV | 19.9 mV | 01 to 11, fast_hot |
-| OUT mean after 12 s of a 1 mV peak signal (own row) | within 30 mV of VCM | 69.6 mV | fast_hot, missed |
-| Model's upper corner against the transistors, both modes | within 10 % | 3.28 % | slow_cold, high mode |
-| Model's high-pass corner against the transistors, VCTRL at VSS and VDD (own rows) | within 20 % | 2.65 % | slow_cold, VCTRL at VDD |
+| DRC and LVS of the drawn core, restore switches included | zero errors, a match | both met | |
+| High-pass tuning ratio over the VCTRL range (stretch) | at least 10 | 18.9 | fast_hot |
+| Noise (stretch) | at most 3 uVrms | 3.67 uVrms at slow_cold, 4.53 at fast_hot | missed |
+| Gain at codes 00, 10 and 11 (own rows) | within 1 dB of 46, 58 and 64 dB | 45.71, 57.69 and 63.63 dB | fast_hot, 70 C |
+| Upper corners at codes 00, 10 and 11 (own rows) | the windows of code 01 | 34.6 to 53.8 Hz low, 159.9 to 264.7 Hz high | code 11 slow_cold 70 C, code 00 fast_hot 0 C |
+| High-pass corner at codes 00, 10 and 11 (own rows) | at most 0.5 Hz | 0.292 Hz | code 11, fast_hot, 70 C |
+| OUT's step at a gain-code change under a signal (own rows) | within 30 mV | 19.5 mV | 01 to 11, fast_hot |
+| OUT mean after 12 s of a 1 mV peak signal (own row) | within 30 mV of VCM | 70.4 mV | fast_hot, missed |
+| Recovery, power-up and SAT rows of the restore path (own rows) | 3 s, 3 s, 1 ms, no SAT edge | no bench | the path is not connected, signoff/pending |
+| Model's upper corner against the transistors, both modes | within 10 % | 3.35 % | slow_cold, high mode |
+| Model's high-pass corner against the transistors, VCTRL at VSS and VDD (own rows) | within 20 % | 2.62 % | slow_cold, VCTRL at VDD |
 | Model's discharge current of the stepped input node against the transistors (own row) | within a factor of 2 | 1.46 | slow_cold |
 
-The same run prints two recorded figures that have no row. The supply rejection at 50 Hz (psrr_db in the ac bench) lies between 64.6 and 77.2 dB at code 01 (psrr_00_db to psrr_11_db of the gain_codes bench give the other codes), and OUT's DC level in the electrode transient (out_vcm_mv in the tran bench) lies between -1.2 and 12.4 mV from VCM. With gmin lowered from 1e-16 to 1e-19 S the high-pass corner (fhp_lowgmin_hz) agrees with fhp_hz within 0.13 % in every ac run. doc/runs/devices_in_range.md compares every row with the runs before the devices came into the model's range and before the core was drawn. The rows that are missed or not built are listed, with their reasons, in signoff/pending, which CI prints.
+The same run prints two recorded figures that have no row. The supply rejection at 50 Hz (psrr_db in the ac bench) lies between 64.6 and 77.1 dB at code 01 (psrr_00_db to psrr_11_db of the gain_codes bench give the other codes), and OUT's DC level in the electrode transient (out_vcm_mv in the tran bench) lies between -1.2 and 11.8 mV from VCM. With gmin lowered from 1e-16 to 1e-19 S the high-pass corner (fhp_lowgmin_hz) agrees with fhp_hz within 0.21 % in every ac run. doc/runs/devices_in_range.md compares every row with the runs before the devices came into the model's range and before the core was drawn. The rows that are missed or not built are listed, with their reasons, in signoff/pending, which CI prints.
 
-The sign-off also applies four planted faults, each a patch under tests/faults/ that it applies to a copy and that says it is a deliberate test bug, and checks that the named row fails: doubled_stage2_feedback (the 1 pF feedback unit that is in use at every code written as two, row function_tt), tail_replica_short (the tail replica of lecbio_bias drawn as one device where the tail it copies is a stack of two, row fh_high), swapped_unit_enable (the switches of one C_f2 unit driven by another unit's enable lines, row gain_10_low) and, in the core's own configuration, feedback_plate_on_input (the switched plate of the inverting feedback unit shorted to INP in the drawn core, check lvs). The run at commit a2406e2 caught all four.
+The sign-off also applies four planted faults, each a patch under tests/faults/ that it applies to a copy and that says it is a deliberate test bug, and checks that the named row fails: doubled_stage2_feedback (the 1 pF feedback unit that is in use at every code written as two, row function_tt), tail_replica_short (the tail replica of lecbio_bias drawn as one device where the tail it copies is a stack of two, row fh_high), swapped_unit_enable (the switches of one C_f2 unit driven by another unit's enable lines, row gain_10_low) and, in the core's own configuration, feedback_plate_on_input (the switched plate of the inverting feedback unit shorted to INP in the drawn core, check lvs). The run at commit c3cb2b4 caught all four.
 
 ## Ports
 
@@ -71,7 +72,7 @@ The sign-off also applies four planted faults, each a patch under tests/faults/ 
 
 You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.067 and 0.159 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, extracted core). Raising VCTRL through VCM to VDD steers a 2 nA tail onto a 50 pA floor in the gate bias, and the high-pass corner of the front end rises by 18.2 to 40.5 times (fhp_ratio of the tune bench in the sign-off run, extracted core). The block run of the pseudo-resistance against VCTRL (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs` at commit dc31521, schematic) was made with the 1 nA tail of before and has not been run again. The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
 
-After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. After a 300 mV electrode step the model's OUT is back within 1 mV in 66 to 305 s for a positive step and in 777 to 3403 s for a negative one (`make model` at commit c551eea, model fitted on the extracted core, gain code 01). A fast-settling path is not built yet, and signoff/pending lists it.
+After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. After a 300 mV electrode step the model's OUT is back within 1 mV in 34 to 255 s for a positive step and in 245 to 2786 s for a negative one (model/record_tb.sv with the parameters of `make model` on the tree of commit 97c26e4, model fitted on the extracted core, gain code 01). The fast-restore path that shortens this is built as blocks but not connected yet (see above), and signoff/pending lists its rows.
 
 ## Using it
 
@@ -80,7 +81,7 @@ You need ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Magic, Icarus Verilog (
 | Command | What it does |
 |---|---|
 | `make` | builds the core and runs every bench of the whole front end at tt (`make CORNER=slow_cold` for another corner) |
-| `make test` | what CI runs: the build, the own tests, then `signoff run` on each configuration in signoff/, then signoff/pending. A run of .ci/run on a fresh clone with an empty HOME took 24 minutes on 8 cores and 128 CPU minutes at commit a2406e2, of which the model bench takes about 8 minutes a corner, side by side with the other benches |
+| `make test` | what CI runs: the build, the own tests, then `signoff run` on each configuration in signoff/, then signoff/pending. A run of .ci/run on a fresh clone with an empty HOME took 26 minutes on 8 cores and 118 CPU minutes at commit c3cb2b4, of which the model bench takes about 8 minutes a corner, side by side with the other benches |
 | `make layout` | draws the preamp core into build/layout/ and prints its margins to two kit rules |
 | `make extract` | extracts the drawn core, merges each device's fingers and prints the balance of the two input nodes |
 | `make layout-png` | renews doc/layout.png from the drawn core |

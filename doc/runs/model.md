@@ -58,13 +58,13 @@ The bench runs the model in Icarus (model/sweep_tb.sv) at code 01 with 10 uV acr
 | model_fhp | high-pass corner, low mode, default VCTRL | within 20 % |
 | model_fhp_tuned | high-pass corner, high mode, VCTRL at VDD | within 20 % |
 
-You read the four errors of each corner in the sign-off table of `make model`, which runs `signoff sim signoff/lecbio.toml model --corner tt,slow_cold,fast_hot` with the preamp core extracted and the other blocks as schematics. The figures below come from `make model` at commit c551eea. The transistor columns are the whole front end's benches in the same run.
+You read the four errors of each corner in the sign-off table of `make model`, which runs `signoff sim signoff/lecbio.toml model --corner tt,slow_cold,fast_hot` with the preamp core extracted and the other blocks as schematics. The figures below come from `make model` on the tree of commit 97c26e4. The transistor columns are the whole front end's benches in the same run.
 
 | Corner | Upper corner, low mode, model / transistors | Upper corner, high mode | High-pass corner, default VCTRL | High-pass corner, VCTRL at VDD |
 |---|---|---|---|---|
-| tt | 44.34 / 43.96 Hz, 0.87 % | 223.6 / 217.6 Hz, 2.79 % | 0.0696 / 0.0703 Hz, 0.95 % | 2.812 / 2.844 Hz, 1.11 % |
-| slow_cold | 45.69 / 45.20 Hz, 1.08 % | 230.4 / 223.0 Hz, 3.28 % | 0.0664 / 0.0671 Hz, 1.11 % | 2.636 / 2.708 Hz, 2.65 % |
-| fast_hot | 41.85 / 40.70 Hz, 2.81 % | 202.9 / 198.2 Hz, 2.37 % | 0.156 / 0.159 Hz, 1.95 % | 2.856 / 2.897 Hz, 1.41 % |
+| tt | 44.58 / 44.15 Hz, 0.97 % | 223.9 / 217.5 Hz, 2.91 % | 0.0684 / 0.0690 Hz, 0.96 % | 2.807 / 2.841 Hz, 1.18 % |
+| slow_cold | 45.72 / 45.21 Hz, 1.14 % | 230.3 / 222.8 Hz, 3.35 % | 0.0661 / 0.0668 Hz, 1.08 % | 2.637 / 2.708 Hz, 2.62 % |
+| fast_hot | 42.87 / 41.66 Hz, 2.91 % | 203.8 / 198.9 Hz, 2.44 % | 0.149 / 0.153 Hz, 2.21 % | 2.841 / 2.879 Hz, 1.31 % |
 
 The stage-2 fit of the same run gives these closed-loop gains and poles at each code:
 
@@ -72,26 +72,28 @@ The stage-2 fit of the same run gives these closed-loop gains and poles at each 
 |---|---|---|---|---|
 | tt | 1.993, 14.5 kHz | 3.980, 6.90 kHz | 7.937, 3.44 kHz | 15.78, 1.65 kHz |
 | slow_cold | 1.993, 12.2 kHz | 3.981, 5.89 kHz | 7.938, 3.05 kHz | 15.78, 1.49 kHz |
-| fast_hot | 1.992, 18.5 kHz | 3.977, 8.65 kHz | 7.924, 4.25 kHz | 15.73, 2.04 kHz | Design failures, section "Model upper corner 9 % above the transistors", records the first fit, which missed the coupling of the two input nodes through the input pair.
+| fast_hot | 1.992, 18.5 kHz | 3.977, 8.65 kHz | 7.924, 4.24 kHz | 15.73, 2.04 kHz | Design failures, section "Model upper corner 9 % above the transistors", records the first fit, which missed the coupling of the two input nodes through the input pair.
 
 The model gives both input nodes the mean of their two measured capacitances, so that it passes no common mode. The measured difference (node_capacitance_difference_ff) is far more than the transistors' CMRR allows for, so it is taken as an error of the measurement and not used. The large-signal law fits the core's pairs well at tt and slow_cold. At fast_hot, junction leakage at 70 C adds a current that the law does not hold, and the stage-2 pair, whose output device follows OUT through a level shift, fits the law only roughly at every corner. The bench prints the fit error of each pair at 0.1 V and with its far end moved (pair_*_error_pct). These errors bear on the large-signal records below, not on the small-signal rows.
 
 ## Records
 
-The same bench runs the model at code 01 on the synthetic ECG of tests/cases/ (scripts/ecg_synth.tcl, the dynamical model of McSharry et al., IEEE Transactions on Biomedical Engineering, 2003), at 60 and 120 beats per minute with a 1 mV R wave, 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode, in both modes at a 50 us step (model/record_tb.sv). The R-wave gain is OUT's R peak above its level 100 ms before, against the same on the inputs, in the record's second half. The bench prints it with OUT's mean over the same half. In `make model` at commit c551eea the R-wave gain lies between 51.17 and 51.88 dB at tt, 51.19 and 51.90 dB at slow_cold and 50.75 and 51.70 dB at fast_hot over both rates and modes (model).
+The same bench runs the model at code 01 on the synthetic ECG of tests/cases/ (scripts/ecg_synth.tcl, the dynamical model of McSharry et al., IEEE Transactions on Biomedical Engineering, 2003), at 60 and 120 beats per minute with a 1 mV R wave, 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode, in both modes at a 50 us step (model/record_tb.sv). The R-wave gain is OUT's R peak above its level 100 ms before, against the same on the inputs, in the record's second half. The bench prints it with OUT's mean over the same half. In `make model` on the tree of commit 97c26e4 the R-wave gain lies between 51.12 and 51.86 dB at tt, 51.17 and 51.89 dB at slow_cold and 50.41 and 51.61 dB at fast_hot over both rates and modes (model).
 
 The electrode step record holds the inputs at rest, steps INN by 300 mV at 10 ms and runs in high mode at a 5 ms step until OUT is back within 1 mV of its level before the step, or for two hours. A transistor transient of the positive step on the whole front end (benches/model/step.sp) runs until the preamp output is a quarter of its swing back from its upper limit. The bench compares the discharge current of the non-inverting input node, the node's capacitance times its slope, with the model's at 1, 2, 5, 10, 20, 50, 100 and 200 s after the step where both runs reach them. The row step_discharge_current allows a factor of 2. A transistor transient of the negative step stops at the edge (Design failures, section "Negative electrode step on transistors"), so its recovery comes from the model alone.
 
 | Corner | Recovery after +300 mV (model) | Recovery after -300 mV (model) | Preamp saturated after +300 mV, model / transistors | Discharge current ratio |
 |---|---|---|---|---|
-| tt | 202 s | 3004 s | 157 / 137 s | 1.34 |
-| slow_cold | 305 s | 3403 s | 155 / 144 s | 1.46 |
-| fast_hot | 66 s | 777 s | 54 / 28 s | 1.25 |
+| tt | 157 s | 2367 s | 113 / 143 s | 1.36 |
+| slow_cold | 255 s | 2786 s | 109 / 145 s | 1.46 |
+| fast_hot | 34 s | 245 s | 20.5 / 24.1 s | 1.28 |
 
-These come from `make model` at commit c551eea, the model fitted on the extracted core and the transistor columns from the extracted core.
+The saturation times and the ratio come from `make model` on the tree of commit 97c26e4, the model fitted on the extracted core and the transistor column from the extracted core. The recovery times come from model/record_tb.sv with those parameters at a 5 ms step (`vvp` of the record with +record=step +mode=1 +step=0.3 or -0.3 +limit=7200), run with the model of commit c3cb2b4.
+
+The same record with +restore=1 +band=0.02 holds RESTORE high from 200 to 210 ms after the step and reads the time until OUT is back within 20 mV of its level. With the release delays of the fit (2.09 to 2.16 ms for each phase), the model's OUT is back 0.21 s after the step at every corner and for both signs, and its SAT reads high at the record's second 5 ms step after the step starts (7.5 ms), the resolution of that record. The model bench prints these as restore_positive_recovery_model_s and restore_negative_recovery_model_s. No transistor run checks them, since the front end does not connect the restore path yet.
 
 ## Testbench
 
-model/lecbio_frontend_tb.sv checks the model against its own fitted equations at every gain code: the passband gain at 10 Hz and the gain at each upper corner in both modes, and the gain at the high-pass corner at the default VCTRL. At code 01 it also checks that OUT reaches both limits and never passes them. It fails on NaN at OUT at any step after power-up. tests/model_tb.test runs it with the parameters of each corner in model/params/, which `make model` writes, and checks that a parameter left out fails it.
+model/lecbio_frontend_tb.sv checks the model against its own fitted equations at every gain code: the passband gain at 10 Hz and the gain at each upper corner in both modes, and the gain at the high-pass corner at the default VCTRL. At code 01 it also checks that OUT reaches both limits and never passes them, that SAT is high with the preamp saturated by a 300 mV step, and that a 10 ms restore brings OUT within 5 mV of its rest level 1 ms after stage 2 is released, with SAT low. It fails on NaN at OUT at any step after power-up. tests/model_tb.test runs it with the parameters of each corner in model/params/, which `make model` writes, and checks that a parameter left out fails it.
 
 tests/model_fit.test checks the fit and the corner searches on synthetic cases of known answer: first-order corners, a pair with a middle node and a tuning law, each recovered closely. It checks that a corner off by a factor of 2 fails its row, that a conductance, current or tuning ratio of swapped sign has no fit, and that a missing or garbled simulation output or a NaN or unknown value from Icarus fails.

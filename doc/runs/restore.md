@@ -45,3 +45,15 @@ benches/blocks/restore_inject.sp opens two copies of S1 on 21.8 pF each, held at
 | fast_hot | 0.56 to 0.62 fC | -0.035 to 0.056 fC |
 
 The budget is 0.5 fC of difference.
+
+## Window comparator
+
+lecbio_satdet compares the preamp output with VREF plus and minus about 0.3 V and OUT with levels about 70 mV from each rail, and ORs the four results into SAT. Only thick-oxide gates touch the preamp output. The model bench's deck benches/model/satdet.sp sweeps the block with the bias block's VREF at each corner's own supply and temperature (`make model` on the tree of commit 97c26e4, nominal devices):
+
+| Corner | VPRE above VREF | VPRE below VREF | OUT above VSS | OUT below VDD |
+|---|---|---|---|---|
+| tt | 317.5 mV | 315.5 mV | 66.5 mV | 68.5 mV |
+| slow_cold | 335.5 mV | 334.5 mV | 60.5 mV | 63.5 mV |
+| fast_hot | 284.5 mV | 290.5 mV | 75.5 mV | 77.5 mV |
+
+Its own bench, benches/blocks/satdet_window.sp in benches/blocks/satdet.toml, also reads the supply current, the delays and the current into the VPRE pin, at every corner and temperature and over 30 mismatch samples.
