@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - A SAT window of 0.2 V trips on a 2 mV R wave at code 00, and at code 11 a 1.5 mV step leaves OUT clipped while the preamp stays inside the window.
      - Corrupts large beats, leaves small steps clipped.
      - The window is VREF plus or minus 0.3 V, OR-ed with OUT within 0.1 V of a rail, and the controller restores only after SAT has stayed high for 200 ms.
-     - Built in lecbio_satdet, with only thick-oxide gates on VPRE, and characterized on its block bench over 30 mismatch samples at every corner and temperature (benches/blocks/satdet.toml). It is not connected in the front end yet, as case 15, so the SAT rows have no bench; a run with it connected found that at slow_cold the 2.5 mV signal itself brings OUT within 40 mV of VSS and SAT flags it (signoff/pending).
+     - Built in lecbio_satdet, with only thick-oxide gates on VPRE; its block bench (benches/blocks/satdet.toml) runs every corner and temperature and 30 mismatch samples, and the model bench's sweep of it puts the VPRE thresholds 284 to 336 mV from VREF and the OUT thresholds 60 to 78 mV from the rails at the three corners (doc/runs/restore.md). It is not connected in the front end yet, as case 15, so the SAT rows have no bench; a run with it connected found that at slow_cold the 2.5 mV signal itself brings OUT within 40 mV of VSS and SAT flags it (signoff/pending).
    * - 18
      - With PR2 fixed while C_f2 falls to 1 pF, the whole front end's high-pass corner reaches 0.458 Hz at code 11 at fast_hot, 70 C, 1.32 V.
      - Breaks the 0.35 Hz budget, 8 % from the row.
