@@ -30,7 +30,7 @@ XP1P PB1 PB1 VDD VDD sg13_lv_pmos w=1u l=10u
 
 * level Y1 = VREF + VSG(thick) - VSG(thin)
 * 5 nA into X1: 2.5 nA in the thick-oxide follower of VREF, 2.5 nA down the thin-oxide diode.
-* Wells on X1 keep both free of body effect. Two units each keep X1 85 mV or more below VDD;
+* Wells on X1 keep both free of body effect. Two units each keep X1 83 mV or more below VDD;
 * the diode's length sets the level near 0.31 V over corners, falling with temperature.
 XP1T X1 PB1 VDD VDD sg13_lv_pmos w=1u l=10u m=2
 XP1F VSS VREF X1 X1 sg13_hv_pmos w=8u l=4u m=2

@@ -56,4 +56,16 @@ lecbio_satdet compares the preamp output with VREF plus and minus about 0.3 V an
 | slow_cold | 335.5 mV | 334.5 mV | 60.5 mV | 63.5 mV |
 | fast_hot | 284.5 mV | 290.5 mV | 75.5 mV | 77.5 mV |
 
-Its own bench, benches/blocks/satdet_window.sp in benches/blocks/satdet.toml, also reads the supply current, the delays and the current into the VPRE pin, at every corner and temperature and over 30 mismatch samples.
+Its own bench, benches/blocks/satdet_window.sp in benches/blocks/satdet.toml, reads the four thresholds from DC sweeps, the supply current, the delays and the current into the VPRE pin. `signoff sim benches/blocks/satdet.toml satdet_window --corner C --at temp=0,70 --samples 30 -j 2`, and tt at 27 C alone, on the netlist and bench of commit b91484a, gave these ranges over 30 mismatch samples:
+
+| Condition | VPRE above VREF | VPRE below VREF | OUT above VSS | OUT below VDD | Supply current, idle |
+|---|---|---|---|---|---|
+| tt, 27 C | 311.8 to 323.8 mV | 311.2 to 319.8 mV | 59.9 to 71.9 mV | 65.9 to 74.9 mV | 26.2 to 28.6 nA |
+| tt, 0 C | 327.8 to 339.2 mV | 327.8 to 336.2 mV | 53.4 to 65.6 mV | 59.6 to 68.6 mV | 26.1 to 28.6 nA |
+| tt, 70 C | 283.8 to 296.2 mV | 284.2 to 292.8 mV | 69.9 to 82.1 mV | 76.1 to 85.1 mV | 26.4 to 28.6 nA |
+| slow_cold, 0 C | 330.2 to 341.8 mV | 330.2 to 338.8 mV | 54.1 to 66.4 mV | 60.6 to 69.6 mV | 26.0 to 28.5 nA |
+| slow_cold, 70 C | 285.2 to 297.8 mV | 283.8 to 292.8 mV | 70.9 to 82.9 mV | 77.6 to 86.4 mV | 26.3 to 28.5 nA |
+| fast_hot, 0 C | 327.2 to 338.2 mV | 327.2 to 335.8 mV | 52.9 to 64.9 mV | 58.6 to 67.6 mV | 26.1 to 28.7 nA |
+| fast_hot, 70 C | 279.2 to 291.2 mV | 286.2 to 294.8 mV | 69.1 to 81.1 mV | 74.9 to 83.9 mV | 26.6 to 28.8 nA |
+
+Every VPRE threshold lies inside 0.26 to 0.36 V from VREF and every OUT threshold inside 0.04 to 0.10 V from its rail, and the supply current stays under 40 nA (at most 31.5 nA with the preamp output saturated). SAT rises 2.5 to 33 us after an input crosses into a window and falls 1.6 to 61 us after it leaves, with edges under 20 ns into 100 fF. The current into the VPRE pin is at most 2.8e-5 pA, the simulator's floor, where the first design, with a thin-oxide gate on VPRE, drew 42 pA at fast_hot and 70 C. Every one of the 217 runs finished.
