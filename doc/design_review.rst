@@ -122,3 +122,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
      - Risks the recovery row at codes 10 and 11.
      - Stage 2 is released 1 to 3 ms after the preamp through a delay of real devices, so C_in2 stores the preamp's release step.
      - Built in lecbio_restore: the release of stage 2 follows the preamp's by 2.08 to 2.18 ms, and each stage's plates return 21 to 23 us after its switches open, at every corner and temperature (benches/blocks/restore.toml, schematic). The restore row at code 11 has no bench yet, as case 15.
+   * - 20
+     - The documents gave the model's electrode-step recovery times as the IP's; on transistors OUT comes back later.
+     - Misleads a controller's wait.
+     - The documents call them the model's and lower bounds.
+     - No run: no requirement sets a recovery time.

@@ -72,7 +72,7 @@ The sign-off also applies four planted faults, each a patch under tests/faults/ 
 
 You tie VCTRL to VSS for the default, which puts the high-pass corner of the whole front end between 0.067 and 0.159 Hz over corners and conditions (fhp_hz of the ac bench in the same sign-off run, extracted core). Raising VCTRL through VCM to VDD steers a 2 nA tail onto a 50 pA floor in the gate bias, and the high-pass corner of the front end rises by 18.2 to 40.5 times (fhp_ratio of the tune bench in the sign-off run, extracted core). The block run of the pseudo-resistance against VCTRL (benches/blocks/pseudores_r_vctrl.sp, recorded by `make runs` at commit dc31521, schematic) was made with the 1 nA tail of before and has not been run again. The control law is steep around VCM, so you use the pin as a two-level setting or drive it finely near VCM.
 
-After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. After a 300 mV electrode step the model's OUT is back within 1 mV in 34 to 255 s for a positive step and in 245 to 2786 s for a negative one (model/record_tb.sv with the parameters of `make model` on the tree of commit 97c26e4, model fitted on the extracted core, gain code 01). The fast-restore path that shortens this is built as blocks but not connected yet (see above), and signoff/pending lists its rows.
+After power-up the input nodes settle through the pseudo-resistors, which takes far longer than the signal band suggests. After a 300 mV electrode step the model's OUT is back within 1 mV in 34 to 255 s for a positive step and in 245 to 2786 s for a negative one (model/record_tb.sv with the parameters of `make model` on the tree of commit 97c26e4, model fitted on the extracted core, gain code 01), and on transistors OUT comes back later than that at every corner and for both signs. The fast-restore path that shortens this is built as blocks but not connected yet (see above), and signoff/pending lists its rows.
 
 ## Using it
 

@@ -132,7 +132,9 @@ The model's step record gives the recovery from a 300 mV step on INN in high mod
 | slow_cold | 255 s | 2786 s | 0.21 s | 0.21 s |
 | fast_hot | 34 s | 245 s | 0.21 s | 0.21 s |
 
-A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the recovery takes 4 to 46 minutes. With a restore the model holds both input nodes on one level and stage 2 at rest and releases them in order, so OUT is back as the second stage is released; it leaves out the switches' charge injection. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 143 s at tt, 145 s at slow_cold and 24 s at fast_hot (`make model` on the tree of commit 97c26e4, extracted core). A transistor transient of the negative step does not run past the edge in ngspice, so its figure comes from the model alone.
+These are the model's times. On transistors OUT comes back later at every corner and for both signs, most at fast_hot, so you take them as lower bounds.
+
+A positive step leaves the non-inverting input node above VREF, where its pair opens exponentially and drains it in minutes. A negative step leaves it below VREF, where the pair carries only its saturation current of a few fA, and the model's recovery takes 4 to 46 minutes. With a restore the model holds both input nodes on one level and stage 2 at rest and releases them in order, so OUT is back as the second stage is released; it leaves out the switches' charge injection. On transistors, the positive step's discharge current matches the model's within a factor of 1.46 at every corner, and the preamp leaves saturation after 143 s at tt, 145 s at slow_cold and 24 s at fast_hot (`make model` on the tree of commit 97c26e4, extracted core).
 
 ## The model
 

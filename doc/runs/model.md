@@ -80,13 +80,15 @@ The model gives both input nodes the mean of their two measured capacitances, so
 
 The same bench runs the model at code 01 on the synthetic ECG of tests/cases/ (scripts/ecg_synth.tcl, the dynamical model of McSharry et al., IEEE Transactions on Biomedical Engineering, 2003), at 60 and 120 beats per minute with a 1 mV R wave, 300 mV of electrode offset on INN and 100 mV of 50 Hz common mode, in both modes at a 50 us step (model/record_tb.sv). The R-wave gain is OUT's R peak above its level 100 ms before, against the same on the inputs, in the record's second half. The bench prints it with OUT's mean over the same half. In `make model` on the tree of commit 97c26e4 the R-wave gain lies between 51.12 and 51.86 dB at tt, 51.17 and 51.89 dB at slow_cold and 50.41 and 51.61 dB at fast_hot over both rates and modes (model).
 
-The electrode step record holds the inputs at rest, steps INN by 300 mV at 10 ms and runs in high mode at a 5 ms step until OUT is back within 1 mV of its level before the step, or for two hours. A transistor transient of the positive step on the whole front end (benches/model/step.sp) runs until the preamp output is a quarter of its swing back from its upper limit. The bench compares the discharge current of the non-inverting input node, the node's capacitance times its slope, with the model's at 1, 2, 5, 10, 20, 50, 100 and 200 s after the step where both runs reach them. The row step_discharge_current allows a factor of 2. A transistor transient of the negative step stops at the edge (Design failures, section "Negative electrode step on transistors"), so its recovery comes from the model alone.
+The electrode step record holds the inputs at rest, steps INN by 300 mV at 10 ms and runs in high mode at a 5 ms step until OUT is back within 1 mV of its level before the step, or for two hours. A transistor transient of the positive step on the whole front end (benches/model/step.sp) runs until the preamp output is a quarter of its swing back from its upper limit. The bench compares the discharge current of the non-inverting input node, the node's capacitance times its slope, with the model's at 1, 2, 5, 10, 20, 50, 100 and 200 s after the step where both runs reach them. The row step_discharge_current allows a factor of 2.
 
 | Corner | Recovery after +300 mV (model) | Recovery after -300 mV (model) | Preamp saturated after +300 mV, model / transistors | Discharge current ratio |
 |---|---|---|---|---|
 | tt | 157 s | 2367 s | 113 / 143 s | 1.36 |
 | slow_cold | 255 s | 2786 s | 109 / 145 s | 1.46 |
 | fast_hot | 34 s | 245 s | 20.5 / 24.1 s | 1.28 |
+
+The recovery times are the model's; on transistors OUT comes back later at every corner and for both signs, most at fast_hot, so you take them as lower bounds.
 
 The saturation times and the ratio come from `make model` on the tree of commit 97c26e4, the model fitted on the extracted core and the transistor column from the extracted core. The recovery times come from model/record_tb.sv with those parameters at a 5 ms step (`vvp` of the record with +record=step +mode=1 +step=0.3 or -0.3 +limit=7200), run with the model of commit c3cb2b4.
 
